@@ -1,0 +1,119 @@
+# ------------------------------------------------------------------------------
+# spice.py    ngspice decks and runs for the command benches
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# levels above the leaf cells, in the order a deck needs them
+LEVELS = (
+    "circuit/cal_logic.spice",
+    "circuit/comparator.spice",
+    "circuit/biquad.spice",
+    "circuit/circtrimfilter.spice",
+)
+HARNESS = "benches/harness.inc"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FAILURE = re.compile(
+    r"(^\s*error|fatal|aborted|timestep too small|"
+    r"no such vector|could not find|unknown subckt|not found)",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    vref: float
+    ibias: float
+    seed: str
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+def corner_from_environment():
+    names = ("CORNER", "PROCESS", "VDD", "TEMP", "VREF", "IBIAS", "DIR",
+             "HEADER", "NETLIST")
+    missing = [n for n in names if not os.environ.get("SIGNOFF_" + n)]
+    if missing:
+        raise SimulationError("not set: " + ", ".join("SIGNOFF_" + n for n in missing))
+    env = os.environ
+    return Corner(
+        name=env["SIGNOFF_CORNER"],
+        process=env["SIGNOFF_PROCESS"],
+        vdd=float(env["SIGNOFF_VDD"]),
+        temp=float(env["SIGNOFF_TEMP"]),
+        vref=float(env["SIGNOFF_VREF"]),
+        ibias=float(env["SIGNOFF_IBIAS"]),
+        seed=env.get("SIGNOFF_SEED", ""),
+        folder=Path(env["SIGNOFF_DIR"]),
+        header=Path(env["SIGNOFF_HEADER"]),
+        netlist=Path(env["SIGNOFF_NETLIST"]),
+    )
+
+
+def condition(name, default=None):
+    """A row's test condition, as signoff passes it to a command."""
+    text = os.environ.get("SIGNOFF_" + name.upper())
+    if text is None or text == "":
+        if default is None:
+            raise SimulationError(f"test condition SIGNOFF_{name.upper()} is not set")
+        return default
+    return float(text)
+
+
+def level_text(relative):
+    path = ROOT / relative
+    if not path.is_file():
+        raise SimulationError(f"missing circuit file {relative}")
+    return path.read_text().replace("$ROOT", str(ROOT))
+
+
+def write_deck(path, corner, title, params, body, levels=LEVELS, harness=True):
+    lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    for relative in levels:
+        lines.append(level_text(relative))
+    if harness:
+        lines.append(level_text(HARNESS))
+    lines += [body, ".end", ""]
+    Path(path).write_text("\n".join(lines))
+
+
+def run(deck, folder):
+    """Run one deck in batch mode and return its log; any failure raises."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                              stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if done.returncode != 0:
+        raise SimulationError(f"{deck.name}: ngspice exit {done.returncode}, see {log}")
+    bad = FAILURE.search(text)
+    if bad:
+        raise SimulationError(f"{deck.name}: '{bad.group(0).strip()}' in {log}")
+    return text
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found

@@ -1,0 +1,70 @@
+* ------------------------------------------------------------------------------
+* strongarm.spice    StrongARM latch with SR hold latch
+* ------------------------------------------------------------------------------
+.subckt strongarm inp inn clk out vdd vss
+
+* ------------------------------------------------------------------------------
+* Regenerative core
+* ------------------------------------------------------------------------------
+xtail  s    clk  vss  vss sg13_lv_nmos w=8u   l=0.13u          ; fast turn-on at the strobe
+xinp   p    inp  s    vss sg13_lv_nmos w=16u  l=0.5u  ng=4     ; large area, offset divided by preamp gain
+xinn   q    inn  s    vss sg13_lv_nmos w=16u  l=0.5u  ng=4
+xnp    outn outp p    vss sg13_lv_nmos w=4u   l=0.26u          ; 2x minimum length for matching
+xnn    outp outn q    vss sg13_lv_nmos w=4u   l=0.26u
+xpp    outn outp vdd  vdd sg13_lv_pmos w=4u   l=0.26u
+xpn    outp outn vdd  vdd sg13_lv_pmos w=4u   l=0.26u
+
+* ------------------------------------------------------------------------------
+* Reset
+* ------------------------------------------------------------------------------
+* p and q are precharged as well as the outputs, so no charge from the last
+* decision is left on the input pair's drains.
+xrop   outn clk  vdd  vdd sg13_lv_pmos w=1u   l=0.13u
+xron   outp clk  vdd  vdd sg13_lv_pmos w=1u   l=0.13u
+xrip   p    clk  vdd  vdd sg13_lv_pmos w=1u   l=0.13u
+xrin   q    clk  vdd  vdd sg13_lv_pmos w=1u   l=0.13u
+
+* ------------------------------------------------------------------------------
+* Output inverters
+* ------------------------------------------------------------------------------
+* The SR latch is driven through a matched inverter pair. Its own gates load
+* the two sides differently in each state, which would shift the threshold
+* toward the previous decision.
+xbsp   set  outn vdd  vdd sg13_lv_pmos w=1u   l=0.13u
+xbsn   set  outn vss  vss sg13_lv_nmos w=0.5u l=0.13u
+xbrp   rst  outp vdd  vdd sg13_lv_pmos w=1u   l=0.13u
+xbrn   rst  outp vss  vss sg13_lv_nmos w=0.5u l=0.13u
+
+* ------------------------------------------------------------------------------
+* SR hold latch
+* ------------------------------------------------------------------------------
+* NOR pair, set when outn falls and reset when outp falls. Both inputs stay
+* low in reset, so the decision holds until the next strobe.
+xq1p   nq1  rst  vdd  vdd sg13_lv_pmos w=2u   l=0.13u
+xq2p   qt   qb   nq1  vdd sg13_lv_pmos w=2u   l=0.13u
+xq1n   qt   rst  vss  vss sg13_lv_nmos w=0.5u l=0.13u
+xq2n   qt   qb   vss  vss sg13_lv_nmos w=0.5u l=0.13u
+xb1p   nb1  set  vdd  vdd sg13_lv_pmos w=2u   l=0.13u
+xb2p   qb   qt   nb1  vdd sg13_lv_pmos w=2u   l=0.13u
+xb1n   qb   set  vss  vss sg13_lv_nmos w=0.5u l=0.13u
+xb2n   qb   qt   vss  vss sg13_lv_nmos w=0.5u l=0.13u
+
+* ------------------------------------------------------------------------------
+* Output buffer
+* ------------------------------------------------------------------------------
+xop    out  qb   vdd  vdd sg13_lv_pmos w=2u   l=0.13u
+xon    out  qb   vss  vss sg13_lv_nmos w=1u   l=0.13u
+
+* ------------------------------------------------------------------------------
+* Wire load estimates
+* ------------------------------------------------------------------------------
+cws    s    vss  3f
+cwp    p    vss  2f
+cwq    q    vss  2f
+cwon   outn vss  3f
+cwop   outp vss  3f
+cwqt   qt   vss  2f
+cwqb   qb   vss  2f
+cwset  set  vss  2f
+cwrst  rst  vss  2f
+.ends strongarm
