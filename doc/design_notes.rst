@@ -116,10 +116,14 @@ now times each decision from the falling edge of strobe.
 5 Benches and flow
 ------------------
 
-**Whole circuit twice as slow as needed.** ngspice lowers trtol to 1 as
-soon as an XSPICE device is present, which doubled the time points of the
-whole circuit. The configuration sets ``xtrtol`` back to the analog
-default of 7 for every run.
+**Whole circuit stopped at slow_cold.** ngspice lowers trtol to 1 as soon
+as an XSPICE device is present, which doubles the time points of the whole
+circuit. With ``xtrtol`` set back to 7 the trim_flip run at slow_cold
+stopped at 43.5 us with 'timestep too small' at node vref, and a 100 pF
+bench decoupling on vref made it stop earlier. With trtol at 1 and at 3
+the same deck ran through, so the configuration keeps the ngspice default
+of 1 and the whole circuit runs at about 12 to 15 us of circuit time per
+CPU minute.
 
 **A transient stop time in a control block.** ngspice does not evaluate a
 brace expression in a .control line, so ``tran 5n {tstop}`` stopped with an

@@ -80,3 +80,71 @@ def test_deck_parameters_read_numbers_only(tmp_path):
                     ".param ftone=10000.0\n")
     values = deck_parameters(deck)
     assert values == {"vdd": 1.2, "t_rel": 20.25e-6, "ftone": 10000.0}
+
+
+# ------------------------------------------------------------------------------
+# Whole job at typical, on a synthetic record
+# ------------------------------------------------------------------------------
+
+def write_typ_run(folder, gain=0.9, offset=0.8e-3, code=37, done_clock=442.3):
+    vdd, vref, release, ftone, amplitude = 1.2, 0.6, 20.25e-6, 10e3, 0.1
+    tone = release + 458e-6
+    time = np.arange(0, 771.25e-6, 0.05e-6)
+    vin = vref + np.where(time > tone, amplitude * np.sin(2 * math.pi * ftone * (time - tone)), 0)
+    vout = vref + offset - gain * (vin - vref)
+    done = np.where(time > release + done_clock * PERIOD, vdd, 0.0)
+    columns = {"time": time, "v(vout)": vout, "v(vin_s)": vin, "v(vref)": np.full_like(time, vref),
+               "v(done)": done, "v(cmp_out)": np.zeros_like(time)}
+    for bit in range(6):
+        columns[f"v(xdut.t{bit})"] = np.full_like(time, vdd if (code >> bit) & 1 else 0.0)
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(folder / "typ_run.txt", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    (folder / "run.sp").write_text(
+        "* run\n.param vdd=1.2\n.param vdd_start=0 t_ramp=10e-6 t_rel=20.25e-6 ten=0 code=0 amp=0.1\n"
+        ".param t_tone={t_rel + 458u}\n.param ftone=10000.0\n")
+
+
+def run_post(folder, monkeypatch, capsys):
+    import benches.typ_run_post as post
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    post.main()
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, value = line.partition(" = ")
+        printed[name] = float(value)
+    return printed
+
+
+def test_typ_run_post_reads_a_known_record(tmp_path, monkeypatch, capsys):
+    write_typ_run(tmp_path)
+    printed = run_post(tmp_path, monkeypatch, capsys)
+    assert printed["calibration_clocks"] == pytest.approx(442.3, abs=0.05)
+    assert printed["final_code"] == 37
+    assert printed["offset_mv"] == pytest.approx(0.8, abs=0.01)
+    assert printed["signed_offset_mv"] == pytest.approx(0.8, abs=0.01)
+    assert printed["gain_db"] == pytest.approx(20 * math.log10(0.9), abs=0.01)
+
+
+def test_typ_run_post_signs_and_late_done(tmp_path, monkeypatch, capsys):
+    write_typ_run(tmp_path, offset=-1.5e-3, code=12)
+    printed = run_post(tmp_path, monkeypatch, capsys)
+    assert printed["offset_mv"] == pytest.approx(1.5, abs=0.01)
+    assert printed["signed_offset_mv"] == pytest.approx(-1.5, abs=0.01)
+    assert printed["final_code"] == 12
+    late = tmp_path / "late"
+    late.mkdir()
+    write_typ_run(late, done_clock=452)
+    with pytest.raises(MeasurementError):
+        run_post(late, monkeypatch, capsys)
+
+
+def test_typ_run_post_fails_on_a_truncated_record(tmp_path, monkeypatch, capsys):
+    write_typ_run(tmp_path)
+    text = (tmp_path / "typ_run.txt").read_text()
+    (tmp_path / "typ_run.txt").write_text(text[: len(text) // 2])
+    with pytest.raises(MeasurementError):
+        run_post(tmp_path, monkeypatch, capsys)
