@@ -94,20 +94,53 @@ def write_deck(path, corner, title, params, body, levels=LEVELS, harness=True):
     Path(path).write_text("\n".join(lines))
 
 
-def run(deck, folder):
-    """Run one deck in batch mode and return its log; any failure raises."""
+NO_CONVERGENCE = re.compile(
+    r"(timestep too small|too many iterations without convergence)", re.IGNORECASE)
+
+# trtol for the XSPICE runs: ngspice's own 1 first, then 7 and 3. With the
+# logic in the deck the operating point at fast, or a time step at
+# slow_cold, can stop without convergence at one setting and pass at another.
+TRTOL_ATTEMPTS = (None, 7, 3)
+
+
+def with_trtol(text, trtol):
+    if trtol is None:
+        return text
+    marker = "set num_threads=1\n"
+    if marker not in text:
+        raise SimulationError("deck has no 'set num_threads=1' line to follow")
+    return text.replace(marker, marker + f"set xtrtol={trtol}\n", 1)
+
+
+def run_once(deck, folder):
     deck = Path(deck)
     log = deck.with_suffix(".log")
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                               stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if done.returncode != 0:
-        raise SimulationError(f"{deck.name}: ngspice exit {done.returncode}, see {log}")
-    bad = FAILURE.search(text)
-    if bad:
-        raise SimulationError(f"{deck.name}: '{bad.group(0).strip()}' in {log}")
-    return text
+    return done.returncode, log.read_text(), log
+
+
+def run(deck, folder):
+    """Run one deck in batch mode and return its log; any failure raises.
+
+    A run that stops without convergence is repeated with the next trtol of
+    TRTOL_ATTEMPTS, each attempt in a deck and log of its own.
+    """
+    deck = Path(deck)
+    original = deck.read_text()
+    for attempt, trtol in enumerate(TRTOL_ATTEMPTS):
+        current = deck if attempt == 0 else deck.with_name(f"{deck.stem}_trtol{trtol}.sp")
+        current.write_text(with_trtol(original, trtol))
+        code, text, log = run_once(current, folder)
+        if NO_CONVERGENCE.search(text) and attempt + 1 < len(TRTOL_ATTEMPTS):
+            continue
+        if code != 0:
+            raise SimulationError(f"{current.name}: ngspice exit {code}, see {log}")
+        bad = FAILURE.search(text)
+        if bad:
+            raise SimulationError(f"{current.name}: '{bad.group(0).strip()}' in {log}")
+        return text
 
 
 def figures(text):

@@ -125,12 +125,38 @@ the same deck ran through, so the configuration keeps the ngspice default
 of 1 and the whole circuit runs at about 12 to 15 us of circuit time per
 CPU minute.
 
+**Operating point of the whole circuit at fast.** With trtol at 1 the
+gain and trim_flip runs at fast stopped at time 0 with 'too many
+analog/event-driven solution alternations' and then 'too many iterations
+without convergence', while the same trim_flip decks had run through at
+fast with trtol at 7. The command benches now repeat a whole-circuit run
+that stops without convergence with trtol at 7 and then 3, each attempt in
+a deck and log of its own; any other failure still stops the bench.
+
 **A transient stop time in a control block.** ngspice does not evaluate a
 brace expression in a .control line, so ``tran 5n {tstop}`` stopped with an
 invalid TSTOP. The command benches write the number into the deck.
 
 6 Open
 ------
+
+**Bracket decided alike at slow_cold (attempt 1).** trim_flip at
+slow_cold put the model's code at 36, but the whole circuit reads
++5.0 mV at code 35 and +7.4 mV at code 37 (model: -1.3 and +1.0 mV), so
+the comparator reports high at both. At typical and slow the gain bench
+shows the whole circuit's DC output within 0.05 and 0.16 LSB of the model,
+so the gap is special to the cold corner; the same gain bench at
+slow_cold puts the DC output at code 32 4.8 LSB above the model (+0.86 mV
+against -4.6 mV). The output also still drifts by
+1.1 mV between clocks 30 and 98, long after the filter's own 11 us decay.
+The push-pull gate g9 of both op amps is held only by leakage, which is
+least at -20 C, and the clocked swing of the first-stage output reaches it
+through the coupling capacitor, so its rest point can move in the whole
+circuit where the block benches do not move it. A follower of opamp_trim
+at slow_cold, disturbed once by a 0.15 V input step and not clocked, showed
+no lasting shift (0.6048 V before and 200 us after). The next attempt
+gives g9 a bias path that does not depend on leakage and repeats trim_flip
+at slow_cold.
 
 **g9 held by leakage.** The gate of the push-pull sink sits behind
 several GOhm of opposed diodes. At slow_cold it rests 48 mV below nbias, so

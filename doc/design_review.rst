@@ -28,18 +28,20 @@ stands in ``signoff/pending`` under the key given.
        85 C reaches 2.6 to 2.9 mV.
      - high
      - Half-LSB cell in opamp_trim, high during the decisions.
-     - ``trim_dac`` bench prints the half step against the LSB. The
-       offset_calibrated row and the cocotb case with the threshold at +0.4
-       and +0.6 LSB are not built yet (``offset_bench``, ``cocotb_bench``).
+     - ``trim_dac`` bench prints the half step against the LSB (0.48 LSB at
+       every corner). The offset_calibrated row and the cocotb case with the
+       threshold at +0.4 and +0.6 LSB are not built yet (``offset_bench``,
+       ``cocotb_bench``).
    * - DR2
      - trim_flip decided on the start-up transient.
      - high
      - Hold switches reset both integrators while the synchronised reset is
        asserted, inputs are synchronised, and the test-mode decision falls
        64 clocks after the release.
-     - trim_bracket row (whole circuit from reset at every corner). The run
-       started with both integrators at a rail and the cocotb case are not
-       built yet (``rail_start_run``, ``cocotb_bench``).
+     - trim_bracket row (whole circuit from reset at every corner); the
+       Icarus reset test checks the first test-mode decision at clock 66.
+       The run started with both integrators at a rail and the cocotb case
+       are not built yet (``rail_start_run``, ``cocotb_bench``).
    * - DR3
      - The model's code ignores switch charge, so the bracket codes decide
        alike.

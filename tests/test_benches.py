@@ -148,3 +148,16 @@ def test_typ_run_post_fails_on_a_truncated_record(tmp_path, monkeypatch, capsys)
     (tmp_path / "typ_run.txt").write_text(text[: len(text) // 2])
     with pytest.raises(MeasurementError):
         run_post(tmp_path, monkeypatch, capsys)
+
+
+# ------------------------------------------------------------------------------
+# trtol attempts
+# ------------------------------------------------------------------------------
+
+def test_trtol_is_set_after_the_thread_line_only_when_asked():
+    from circtrimfilter.spice import SimulationError, with_trtol
+    deck = ".control\nset num_threads=1\ntran 5n 1u\n.endc\n"
+    assert with_trtol(deck, None) == deck
+    assert with_trtol(deck, 7) == ".control\nset num_threads=1\nset xtrtol=7\ntran 5n 1u\n.endc\n"
+    with pytest.raises(SimulationError):
+        with_trtol(".control\ntran 5n 1u\n.endc\n", 3)
