@@ -116,6 +116,11 @@ now times each decision from the falling edge of strobe.
 5 Benches and flow
 ------------------
 
+**Junction capacitance present.** The kit's sg13_lv subcircuits compute
+junction areas when as and ad are 0. One .op of the stab_in deck at typical,
+on the first cut of opamp, showed xm6 with ad = 7.6 um2 and as = 8.2 um2,
+cjd = 6.5 fF and cjs = 8.8 fF.
+
 **Whole circuit stopped at slow_cold.** ngspice lowers trtol to 1 as soon
 as an XSPICE device is present, which doubles the time points of the whole
 circuit. With ``xtrtol`` set back to 7 the trim_flip run at slow_cold

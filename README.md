@@ -56,7 +56,58 @@ hand-written SPICE file in `circuit/`.
 | biquad, comparator, circtrimfilter | circuit/biquad.spice, circuit/comparator.spice, circuit/circtrimfilter.spice | levels above the leaf cells |
 | cal_logic | logic/cal_logic.sv, circuit/cal_logic.spice | calibration and test mode, run in ngspice through d_cosim and Verilator |
 
-RESULTS
+## 2 Results
+
+The figures below come from `signoff run` in `.ci/run`, run in a clean clone of
+commit RUNCOMMIT on 2026-12-25 with the sign-off command's four corners (typ:
+tt 1.2 V 27 C; slow: ss 1.08 V 85 C; slow_cold: ss 1.08 V -20 C; fast: ff
+1.32 V -20 C). Every figure is from the schematic, with estimated wire loads;
+no block is drawn yet, so none is extracted, and no row of the model is built
+yet. The settling and overshoot rows of the output op amp are binding on the
+extracted core, which does not exist yet, so their figures here are the
+schematic's only. The last line of that run was SIGNOFF OPEN, not SIGNOFF
+PASS: the rows and parts in `signoff/pending` are still open, and only
+SIGNOFF PASS is signed off.
+
+| Row | Limit | typ | slow | slow_cold | fast | Source |
+|---|---|---|---|---|---|---|
+| spread_in, p2/(p1 beta A0) | 2 to 4 | 2.63 | 2.83 | 2.81 | 2.45 | schematic |
+| q_in | 0.5 to 0.707 | 0.593 | 0.567 | 0.597 | 0.621 | schematic |
+| spread_out | 2 to 4 | 2.66 | 2.88 | 3.04 | 2.43 | schematic |
+| q_out | 0.5 to 0.707 | 0.580 | 0.553 | 0.555 | 0.612 | schematic |
+| settle_in (ns) | 350 | 210.6 | 267.9 | 214.4 | 167.1 | schematic |
+| overshoot_in (%) | 5 | 0.007 | 0.005 | 2.96 | 0.034 | schematic |
+| settle_out (ns) | 350 | 209.8 | 269.1 | 221.4 | 166.0 | schematic (extracted required) |
+| overshoot_out (%) | 5 | 0.023 | 0.010 | 1.43 | 0.153 | schematic (extracted required) |
+| gain_10k (dB), code 32 | -0.56 to 0.0367 | -0.293 | -0.299 | -0.301 | GAINFAST | schematic, whole circuit |
+| trim_bracket | 1 | 1 | 1 | 0 (missed) | TRIMFAST | schematic, whole circuit |
+| power (uW) | 200 | 80.7 | | | | schematic, whole circuit |
+| typ_run_calibration (clocks) | 448 | 442.75 | | | | schematic with logic |
+| typ_run_offset (mV) | 2 | 0.36 | | | | schematic with logic |
+| typ_run_gain (dB) | -0.56 to 0.0367 | -0.293 | | | | schematic with logic |
+| logic_reset_unknowns | 0 | 0 | | | | Icarus |
+
+The whole job at typical (typ_run, same run) is shown below: the search
+settles on code 36, done rises 442.75 clocks after reset release, and the
+10 kHz tone passes inverted at -0.29 dB.
+
+![typ_run](doc/typ_run.png)
+
+The gain bench also prints the whole circuit's DC output at code 32 beside
+the offset model (DR3). It was -4.82 mV against the model's -4.83 mV at typ
+(0.01 LSB apart) and -7.60 mV against -7.38 mV at slow (-0.17 LSB), but
++0.86 mV against -4.6 mV at slow_cold (4.8 LSB), which is why the bracket
+missed there (see `doc/design_notes.rst`, section 6).
+
+The whole circuit simulated at 13.5 us of circuit time per CPU minute at
+typical (typ_run: 771 us in 3435 s on one core, with up to eight runs at once
+on eight cores), against the 40 us per CPU minute that the plan assumed. The
+longest runs of that CI were typ_run (57 min), gain (27 to 28 min each,
+whole circuit and model) and trim_flip (20 to 21 min each), and `make check`
+took about 62 minutes in all.
+
+Figures of the leaf blocks' own benches (`make blocks`) are in
+`runs/block_benches.csv`, with the date of their run.
 
 ## 3 Tools
 
