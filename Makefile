@@ -6,10 +6,6 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# One run more than cores, so that the longest run (typ_run) starts at once
-# and does not queue behind the gain and trim_flip runs of the four corners
-JOBS    ?= $(shell echo $$(( $$(nproc) + 1 )))
-
 .PHONY: all logic typ blocks test check clean
 
 all: logic
@@ -31,7 +27,7 @@ test:
 check: logic test
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
+	    $(SIGNOFF) run $$config || exit 1; \
 	done
 
 clean:

@@ -45,33 +45,13 @@ def held_samples(record, node, first, count):
     return np.interp(instants, time, record[node])
 
 
-def integrator_run(corner, name, title, circuit, node, clocks):
-    """One integrator alone from hold release, with its node and vref recorded."""
-    saved = f"v({node}) v(vref)"
-    body = CLOCK_AND_BIAS + circuit + f"""
-.control
-set num_threads=1
-save {saved}
-tran 5n {RELEASE + (clocks + 2) * PERIOD:.4g} 0 20n
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt {saved}
-.endc
-"""
-    deck = corner.folder / f"{name}.sp"
-    write_deck(deck, corner, title, {"t_rel": RELEASE}, body,
-               levels=("circuit/biquad.spice",), harness=False)
-    run(deck, corner.folder)
-    return read_wrdata(corner.folder / f"{name}.txt")
-
-
 # ------------------------------------------------------------------------------
 # INT1 alone, both inputs at vref, settles to D1
 # ------------------------------------------------------------------------------
 
 def int1_settled(corner):
     clocks = 70
-    circuit = """
+    body = CLOCK_AND_BIAS + """
 vcal     cal_s   0       {vdd}
 xbuf_c   cal_s   cal     calb    vdd 0 dbuf
 rin      vref    vin     1k
@@ -79,9 +59,22 @@ xint1    vin vref vref v1 p1 p1b p2 p2b p1e p1eb p2e p2eb cal calb hold holdb
 +        nb_in vdd 0 int1
 * next stage K5, taken as its capacitor to vref
 xc5load  v1 vref cap_cmim w=14.07u l=14.07u
+.control
+set num_threads=1
+save v(v1) v(vref)
+tran 5n TSTOP 0 20n
+set wr_singlescale
+set wr_vecnames
+wrdata int1_settled.txt v(v1) v(vref)
+.endc
 """
-    record = integrator_run(corner, "int1_settled", "INT1 alone with both inputs at vref",
-                            circuit, "v1", clocks)
+    params = {"t_rel": RELEASE}
+    body = body.replace("TSTOP", f"{RELEASE + (clocks + 2) * PERIOD:.4g}")
+    deck = corner.folder / "int1_settled.sp"
+    write_deck(deck, corner, "INT1 alone with both inputs at vref", params, body,
+               levels=("circuit/biquad.spice",), harness=False)
+    run(deck, corner.folder)
+    record = read_wrdata(corner.folder / "int1_settled.txt")
     v1 = held_samples(record, "v(v1)", clocks - 10, 10)
     vref = held_samples(record, "v(vref)", clocks - 10, 10)
     return float(np.mean(v1 - vref))
@@ -97,7 +90,7 @@ def int2_drift(corner, code=MIDDLE_CODE):
         f"vt{bit} t{bit}_s 0 {corner.vdd if (code >> bit) & 1 else 0}\n"
         f"xbuf_t{bit} t{bit}_s t{bit} nc_t{bit} vdd 0 dbuf"
         for bit in range(6))
-    circuit = bits + """
+    body = CLOCK_AND_BIAS + bits + """
 vhalf    half_s  0       0
 xbuf_hf  half_s  half    nc_half vdd 0 dbuf
 xint2    vref vref vout p1 p1b p2 p2b p1e p1eb p2e p2eb hold holdb
@@ -105,9 +98,22 @@ xint2    vref vref vout p1 p1b p2 p2b p1e p1eb p2e p2eb hold holdb
 xcsar    vout 0 cap_cmim w=25.82u l=25.82u
 * K6 of INT1 samples vout in p2, taken as its capacitor to vref
 xc6load  vout vref cap_cmim w=14.07u l=14.07u
+.control
+set num_threads=1
+save v(vout) v(vref)
+tran 5n TSTOP 0 20n
+set wr_singlescale
+set wr_vecnames
+wrdata int2_drift.txt v(vout) v(vref)
+.endc
 """
-    record = integrator_run(corner, "int2_drift", "INT2 alone with V1 at vref",
-                            circuit, "vout", first + count)
+    params = {"t_rel": RELEASE}
+    body = body.replace("TSTOP", f"{RELEASE + (first + count + 2) * PERIOD:.4g}")
+    deck = corner.folder / "int2_drift.sp"
+    write_deck(deck, corner, "INT2 alone with V1 at vref", params, body,
+               levels=("circuit/biquad.spice",), harness=False)
+    run(deck, corner.folder)
+    record = read_wrdata(corner.folder / "int2_drift.txt")
     vout = held_samples(record, "v(vout)", first, count)
     slope = np.polyfit(np.arange(count), vout, 1)[0]
     return float(slope)
