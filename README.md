@@ -59,7 +59,7 @@ hand-written SPICE file in `circuit/`.
 ## 2 Results
 
 The figures below come from `signoff run` in `.ci/run`, run in a clean clone of
-commit RUNCOMMIT on 2026-12-25 with the sign-off command's four corners (typ:
+commit f9fbb85 on 2026-12-25 with the sign-off command's four corners (typ:
 tt 1.2 V 27 C; slow: ss 1.08 V 85 C; slow_cold: ss 1.08 V -20 C; fast: ff
 1.32 V -20 C). Every figure is from the schematic, with estimated wire loads;
 no block is drawn yet, so none is extracted, and no row of the model is built
@@ -79,8 +79,8 @@ SIGNOFF PASS is signed off.
 | overshoot_in (%) | 5 | 0.007 | 0.005 | 2.96 | 0.034 | schematic |
 | settle_out (ns) | 350 | 209.8 | 269.1 | 221.4 | 166.0 | schematic (extracted required) |
 | overshoot_out (%) | 5 | 0.023 | 0.010 | 1.43 | 0.153 | schematic (extracted required) |
-| gain_10k (dB), code 32 | -0.56 to 0.0367 | -0.293 | -0.299 | -0.301 | GAINFAST | schematic, whole circuit |
-| trim_bracket | 1 | 1 | 1 | 0 (missed) | TRIMFAST | schematic, whole circuit |
+| gain_10k (dB), code 32 | -0.56 to 0.0367 | -0.293 | -0.299 | -0.301 | -0.286 | schematic, whole circuit |
+| trim_bracket | 1 | 1 | 1 | 0 (missed) | 1 | schematic, whole circuit |
 | power (uW) | 200 | 80.7 | | | | schematic, whole circuit |
 | typ_run_calibration (clocks) | 448 | 442.75 | | | | schematic with logic |
 | typ_run_offset (mV) | 2 | 0.36 | | | | schematic with logic |
@@ -95,16 +95,19 @@ settles on code 36, done rises 442.75 clocks after reset release, and the
 
 The gain bench also prints the whole circuit's DC output at code 32 beside
 the offset model (DR3). It was -4.82 mV against the model's -4.83 mV at typ
-(0.01 LSB apart) and -7.60 mV against -7.38 mV at slow (-0.17 LSB), but
-+0.86 mV against -4.6 mV at slow_cold (4.8 LSB), which is why the bracket
-missed there (see `doc/design_notes.rst`, section 6).
+(0.01 LSB apart), -7.60 mV against -7.38 mV at slow (-0.17 LSB) and
+-2.67 mV against -2.70 mV at fast (0.04 LSB). At slow_cold it was +0.86 mV
+against -4.64 mV (4.8 LSB), which is why the bracket missed there (see
+`doc/design_notes.rst`, section 6). At fast, the gain and trim_flip runs
+reached their operating point only at the second attempt, with trtol at 7.
 
-The whole circuit simulated at 13.5 us of circuit time per CPU minute at
-typical (typ_run: 771 us in 3435 s on one core, with up to eight runs at once
-on eight cores), against the 40 us per CPU minute that the plan assumed. The
-longest runs of that CI were typ_run (57 min), gain (27 to 28 min each,
-whole circuit and model) and trim_flip (20 to 21 min each), and `make check`
-took about 62 minutes in all.
+The whole circuit simulated at 14.5 us of circuit time per CPU minute at
+typical (typ_run: 771 us in 3187 s on one core), against the 40 us per CPU
+minute that the plan assumed. In that CI, with up to eight runs at once on
+eight cores, typ_run took 53 min and started only after about 20 min in the
+queue behind the gain runs (23 to 25 min each, whole circuit and model) and
+the trim_flip runs (16 to 24 min each), and `make check` took 4176 s
+(70 min) in all.
 
 Figures of the leaf blocks' own benches (`make blocks`) are in
 `runs/block_benches.csv`, with the date of their run.
