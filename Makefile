@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic typ blocks test check clean
+.PHONY: all logic layout layout-rules layout-plot typ speed blocks crossings rail_start superposition test check clean
 
 all: logic
 
@@ -14,21 +14,65 @@ logic:
 	$(MAKE) -C logic
 
 # Whole filter with its logic at typical: calibrate, then a 10 kHz tone
-typ: logic
+typ: logic layout
 	$(SIGNOFF) sim signoff/circtrimfilter.toml typ_run --corner typ
 
+# Whole-circuit simulation speed at typical, recorded and not gated
+speed: logic layout
+	$(PYTHON) -m benches.speed
+
 # Design benches of the blocks at their corners, recorded in runs/
-blocks: logic
+blocks: logic layout
 	$(PYTHON) -m benches.record
+
+# Shortest bench of each block at the crossings of the ranges, outside CI
+CROSSINGS := cross_ss_cold,cross_ff_hot_low,cross_ss_bcs,cross_ff_wcs
+crossings: logic layout
+	$(PYTHON) -m benches.record --jobs 4 --config benches/records.toml \
+	    --corners $(CROSSINGS) --output runs/crossings.csv \
+	    stab_in stab_out settle_in settle_out trim_dac tgate bias comparator clkgen logic_cosim
+
+# Whole calibration with both integrators started at a rail, at typical
+rail_start: logic layout
+	$(PYTHON) -m benches.record --jobs 1 --config benches/records.toml \
+	    --corners typ --output runs/rail_start.csv rail_start
+
+# Trim weights against a sweep of all 64 codes at each corner
+superposition: logic layout
+	$(PYTHON) -m benches.superposition --config benches/records.toml
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: logic test
+# one job more than cores, so that the long whole-circuit runs start at once
+JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+
+check: logic layout layout-rules test
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
+	    $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Drawn core of opamp_trim
+# ------------------------------------------------------------------------------
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# Magic from the kit's generators, then EXTBlock over the rppd
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/opamp_trim.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/opamp_trim.tcl < /dev/null > magic.log 2>&1
+	$(PYTHON) layout/extblock.py build/layout/opamp_trim.gds
+
+# LU.b and wide-line spacing of the drawn core
+layout-rules: layout
+	$(PYTHON) layout/rules.py build/layout/opamp_trim.gds
+
+# Picture in doc/, committed with its generator
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/opamp_trim.gds -rd png=doc/opamp_trim_layout.png
 
 clean:
 	rm -rf build

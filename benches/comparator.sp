@@ -72,21 +72,22 @@ set threshold = "$&threshold"
 * ------------------------------------------------------------------------------
 * Resolution at 0.25 mV overdrive
 * ------------------------------------------------------------------------------
-* The second decision of each run is timed from the strobe edge at 9.001 us
-* to out crossing vdd/2, by summing the time out spends on its old side.
+* The second decision of each run is timed from the latch's delayed strobe
+* (fire) to out crossing vdd/2, by summing the time out spends on its old
+* side. The delay from the strobe edge at 9.001 us to fire is printed.
 * The preamp swing is read just before that strobe. Supply current is the
 * mean over the second cycle, because the SR latch starts the run metastable
 * and draws crowbar current until the first strobe.
-let strobe_time = 9.001u
-
 let level = $threshold + 0.25m
 alter vdelta dc = $&level
 alter @vpre[pulse] = [ -5m 0 6u 10n 10n 1 2 ]
 tran 5n 10u
 let count = length(time)
 let vhalf = v(vdd)[count - 1] / 2
+meas tran fire_up when v(xcmp.xlatch.fire)=vhalf rise=1 from=9u > /dev/null
+let strobe_time = fire_up
 let dt = time[1, count - 1] - time[0, count - 2]
-let inside = (time[0, count - 2] ge strobe_time) * (time[0, count - 2] le 9.5u)
+let inside = (time[0, count - 2] ge strobe_time) * (time[0, count - 2] le strobe_time + 0.5u)
 let old = v(out)[0, count - 2] lt vhalf
 let resolve_up = mean(old * inside * dt) * (count - 1) / 1n
 let before = (time[0, count - 2] ge 8.9u) * (time[0, count - 2] le 8.99u)
@@ -97,6 +98,7 @@ let supply_ua = mean(i(vcmp)[0, count - 2] * cycle * dt) / mean(cycle * dt) / 1u
 set resolve_up = "$&resolve_up"
 set swing_up = "$&swing_up"
 set supply_ua = "$&supply_ua"
+set fire_up = "$&fire_up"
 destroy all
 
 let level = $threshold - 0.25m
@@ -105,8 +107,10 @@ alter @vpre[pulse] = [ 5m 0 6u 10n 10n 1 2 ]
 tran 5n 10u
 let count = length(time)
 let vhalf = v(vdd)[count - 1] / 2
+meas tran fire_down when v(xcmp.xlatch.fire)=vhalf rise=1 from=9u > /dev/null
+let strobe_time = fire_down
 let dt = time[1, count - 1] - time[0, count - 2]
-let inside = (time[0, count - 2] ge strobe_time) * (time[0, count - 2] le 9.5u)
+let inside = (time[0, count - 2] ge strobe_time) * (time[0, count - 2] le strobe_time + 0.5u)
 let old = v(out)[0, count - 2] gt vhalf
 let resolve_down = mean(old * inside * dt) * (count - 1) / 1n
 let before = (time[0, count - 2] ge 8.9u) * (time[0, count - 2] le 8.99u)
@@ -120,10 +124,12 @@ end
 let gain = ($swing_up - swing_down) / 0.5m
 let offset_mv = $threshold / 1m
 let supply_ua = $supply_ua
+let delay_ns = ($fire_up - 9.001u) / 1n
 
 echo "offset_mv = $&offset_mv"
 echo "resolve_ns = $&resolve_ns"
 echo "supply_ua = $&supply_ua"
 echo "gain = $&gain"
+echo "delay_ns = $&delay_ns"
 .endc
 .end

@@ -73,7 +73,7 @@ ccmp cmp     0   20f
 * ------------------------------------------------------------------------------
 
 xlogic clk rst_n test_en tc0 tc1 tc2 tc3 tc4 tc5 cmp
-+ trim0 trim1 trim2 trim3 trim4 trim5 half az strobe cal hold done cmp_out
++ trim0 trim1 trim2 trim3 trim4 trim5 half az strobe cal hold_n done cmp_out
 + vdd vss cal_logic
 
 * dbuf input gates
@@ -86,7 +86,7 @@ cl_trim5  trim5  0 3f
 cl_half   half   0 3f
 cl_az     az     0 3f
 cl_cal    cal    0 3f
-cl_hold   hold   0 3f
+cl_hold   hold_n 0 3f
 
 * one buffer in full, onto the comparator's latch and switch gates
 xb_strobe  strobe g_strobe gb_strobe vdd vss dbuf
@@ -103,7 +103,7 @@ cl_cmp    cmp_out 0 1p
 
 .control
 set num_threads=1
-save clk rst_n test_en done cmp_out strobe az hold trim0 trim1 trim2 trim3
+save clk rst_n test_en done cmp_out strobe az hold_n trim0 trim1 trim2 trim3
 + trim4 trim5 vdd thr code g_strobe gb_strobe
 tran 100n 1160u 0 200n
 

@@ -12,10 +12,15 @@ vref  vref  0  {vref}
 iref  vdd   ibias  {ibias}
 xbias ibias nb_in nb_out nb_cmp vdd 0 bias
 
+* The sink gate of the op amp is this line itself. nb_shift moves it for
+* the bias window of the design notes and is 0 in sign-off.
+.param nb_shift = 0
+vnb   nb_in nb_amp {nb_shift}
+
 * ------------------------------------------------------------------------------
 * Op amp in INT1 during p1
 * ------------------------------------------------------------------------------
-xamp  vref sum out nb_in vdd 0 opamp
+xamp  vref sum out nb_amp vdd 0 opamp
 
 * DC path for the floating summing node. With 0.15 V across it, it drifts
 * the output by 0.013 % of the step over one edge window.
@@ -54,8 +59,9 @@ iq 0 sum pwl(0 0 100n 0 102n {ipk/2} 110n {ipk/2} 112n 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out)
+save v(out) v(nb_amp)
 tran 0.2n 2u 0 0.2n
 wrdata settle.txt v(out)
+meas tran nbias_v find v(nb_amp) at=50n
 .endc
 .end

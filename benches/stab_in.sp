@@ -11,10 +11,15 @@ vref  vref  0  {vref}
 iref  vdd   ibias  {ibias}
 xbias ibias nb_in nb_out nb_cmp vdd 0 bias
 
+* The sink gate of the op amp is this line itself. nb_shift moves it for
+* the bias window of the design notes and is 0 in sign-off.
+.param nb_shift = 0
+vnb   nb_in nb_amp {nb_shift}
+
 * ------------------------------------------------------------------------------
 * Op amp with Middlebrook probe at inn
 * ------------------------------------------------------------------------------
-xamp  vref inn out nb_in vdd 0 opamp
+xamp  vref inn out nb_amp vdd 0 opamp
 vprobe inn sum dc 0 ac 0
 iinj   0   sum dc 0 ac 0
 
@@ -48,8 +53,10 @@ xsk5b k5b  vref vdd 0 vdd 0 tgate
 
 .control
 set num_threads=1
-save v(inn) v(sum) v(out) i(vprobe) v(vin)
+save v(inn) v(sum) v(out) i(vprobe) v(vin) v(nb_amp)
 op
+let nbias_v = v(nb_amp)
+print nbias_v
 
 * voltage injection
 alter @vprobe[acmag]=1

@@ -11,10 +11,15 @@ vref  vref  0  {vref}
 iref  vdd   ibias  {ibias}
 xbias ibias nb_in nb_out nb_cmp vdd 0 bias
 
+* The sink gate of the op amp is this line itself. nb_shift moves it for
+* the bias window of the design notes and is 0 in sign-off.
+.param nb_shift = 0
+vnb   nb_out nb_amp {nb_shift}
+
 * ------------------------------------------------------------------------------
 * Op amp with Middlebrook probe at inn, code 32 with half low
 * ------------------------------------------------------------------------------
-xamp  vref inn out nb_out 0 0 0 0 0 vdd 0 vdd 0 opamp_trim
+xamp  vref inn out nb_amp 0 0 0 0 0 vdd 0 vdd 0 opamp_trim
 vprobe inn sum dc 0 ac 0
 iinj   0   sum dc 0 ac 0
 
@@ -43,8 +48,10 @@ xcmp  out  0    cap_cmim w=5.74u l=5.74u
 
 .control
 set num_threads=1
-save v(inn) v(sum) v(out) i(vprobe) v(vin)
+save v(inn) v(sum) v(out) i(vprobe) v(vin) v(nb_amp)
 op
+let nbias_v = v(nb_amp)
+print nbias_v
 
 * voltage injection
 alter @vprobe[acmag]=1

@@ -17,10 +17,10 @@ circtrimfilter whole job at typical from power-up
 
 .control
 set num_threads=1
-save v(vout) v(vin_s) v(vref) v(done) v(cmp_out) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5)
+save v(vout) v(vin_s) v(vref) v(done) v(cmp_out) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.nb_in) v(xdut.nb_out)
 tran 5n 771u 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata typ_run.txt v(vout) v(vin_s) v(vref) v(done) v(cmp_out) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5)
+wrdata typ_run.txt v(vout) v(vin_s) v(vref) v(done) v(cmp_out) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.nb_in) v(xdut.nb_out)
 .endc
 .end

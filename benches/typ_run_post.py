@@ -69,19 +69,37 @@ def main():
     _, vref = held(record, "v(vref)", first, OFFSET_CLOCKS)
     offset = float(np.mean(vout - vref))
 
-    # Gain over two periods after the filter settles
-    start_clock = math.ceil((t_tone + SETTLE) / PERIOD)
-    count = round(PERIODS / ftone / PERIOD) + 1
-    instants, samples = held(record, "v(vout)", start_clock, count)
-    fit_out = tone_fit(instants, samples, ftone, instants[0], PERIODS)
-    fit_in = tone_fit(time, record["v(vin_s)"], ftone, instants[0], PERIODS)
-    gain_db = 20 * math.log10(fit_out.amplitude / fit_in.amplitude)
+    # First p1 after done, against the settled offset
+    _, vout_first = held(record, "v(vout)", math.ceil(done_at / PERIOD), 1)
+    _, vref_first = held(record, "v(vref)", math.ceil(done_at / PERIOD), 1)
+    first_offset = float(vout_first[0] - vref_first[0])
+
+    # Gain over two periods after the filter settles, where a tone is applied
+    gain_db = None
+    if params.get("amp", 0) > 0:
+        start_clock = math.ceil((t_tone + SETTLE) / PERIOD)
+        count = round(PERIODS / ftone / PERIOD) + 1
+        instants, samples = held(record, "v(vout)", start_clock, count)
+        fit_out = tone_fit(instants, samples, ftone, instants[0], PERIODS)
+        fit_in = tone_fit(time, record["v(vin_s)"], ftone, instants[0], PERIODS)
+        gain_db = 20 * math.log10(fit_out.amplitude / fit_in.amplitude)
+
+    # Sink gates of both op amps (their bias lines) after power-up and after
+    # 500 us of clocking
+    for name in ("nb_in", "nb_out"):
+        node = f"v(xdut.{name})"
+        if node in record:
+            after_ramp, late = np.interp([release, release + 500 * PERIOD], time, record[node])
+            print(f"{name}_start_mv = {after_ramp * 1e3:.2f}")
+            print(f"{name}_500us_mv = {late * 1e3:.2f}")
 
     print(f"calibration_clocks = {clocks:.2f}")
     print(f"final_code = {code}")
     print(f"offset_mv = {abs(offset) * 1e3:.4f}")
     print(f"signed_offset_mv = {offset * 1e3:.4f}")
-    print(f"gain_db = {gain_db:.5f}")
+    print(f"first_p1_offset_mv = {first_offset * 1e3:.4f}")
+    if gain_db is not None:
+        print(f"gain_db = {gain_db:.5f}")
 
 
 if __name__ == "__main__":

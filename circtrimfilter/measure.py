@@ -70,11 +70,18 @@ def read_wrdata(path) -> dict[str, np.ndarray]:
     if not np.all(np.isfinite(table)):
         raise MeasurementError(f"{path}: NaN or infinite value")
 
-    record = {name: table[:, column] for column, name in enumerate(names)}
-    if "time" in record:
-        if len(record["time"]) < 2 or np.any(np.diff(record["time"]) <= 0):
+    # ngspice can write two rows at the same instant at a breakpoint or an
+    # event of the logic, so a repeated time keeps its last row; time running
+    # backwards is a garbled record.
+    if "time" in names:
+        time = table[:, names.index("time")]
+        if len(time) < 2 or np.any(np.diff(time) < 0):
             raise MeasurementError(f"{path}: time does not increase")
-    return record
+        table = table[np.append(np.diff(time) > 0, True)]
+        if len(table) < 2:
+            raise MeasurementError(f"{path}: time does not increase")
+
+    return {name: table[:, column] for column, name in enumerate(names)}
 
 
 def _check_trace(t, v):

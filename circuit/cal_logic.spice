@@ -2,7 +2,7 @@
 * cal_logic.spice    calibration logic through d_cosim and bridges
 * ------------------------------------------------------------------------------
 .subckt cal_logic clk rst_n test_en tc0 tc1 tc2 tc3 tc4 tc5 cmp
-+ trim0 trim1 trim2 trim3 trim4 trim5 half az strobe cal hold done cmp_out
++ trim0 trim1 trim2 trim3 trim4 trim5 half az strobe cal hold_n done cmp_out
 + vdd vss
 
 * input bridges
@@ -25,15 +25,15 @@ ain [%vd(clk vss) %vd(rst_n vss) %vd(test_en vss)
 * takes effect at the first rising clk, and every output is low until then.
 acore [d_clk d_rst_n d_test_en d_tc5 d_tc4 d_tc3 d_tc2 d_tc1 d_tc0 d_cmp]
 + [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
-+  d_half d_az d_strobe d_cal d_hold d_done d_cmp_out] cal_logic_core
++  d_half d_az d_strobe d_cal d_hold_n d_done d_cmp_out] cal_logic_core
 .model cal_logic_core d_cosim simulation="$ROOT/build/logic/cal_logic.so"
 + delay=500p
 
 * output bridges
 * dac_bridge drives its outputs against node 0, so vss must be the ground.
 aout [d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_trim5
-+     d_half d_az d_strobe d_cal d_hold d_done d_cmp_out]
-+    [trim0 trim1 trim2 trim3 trim4 trim5 half az strobe cal hold done cmp_out]
++     d_half d_az d_strobe d_cal d_hold_n d_done d_cmp_out]
++    [trim0 trim1 trim2 trim3 trim4 trim5 half az strobe cal hold_n done cmp_out]
 +    cal_logic_out
 .model cal_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=1n t_fall=1n

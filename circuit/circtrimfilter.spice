@@ -19,7 +19,7 @@ xclkgen  clk p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss clkgen
 * ------------------------------------------------------------------------------
 xlogic   clk rst_n test_en test_code0 test_code1 test_code2 test_code3
 +        test_code4 test_code5 cmp
-+        l_t0 l_t1 l_t2 l_t3 l_t4 l_t5 l_half l_az l_strobe l_cal l_hold
++        l_t0 l_t1 l_t2 l_t3 l_t4 l_t5 l_half l_az l_strobe l_cal l_hold_n
 +        l_done l_cmp_out vdd vss cal_logic
 
 * ------------------------------------------------------------------------------
@@ -35,7 +35,8 @@ xbuf_half   l_half    half    nc_half    vdd vss dbuf
 xbuf_az     l_az      az      azb        vdd vss dbuf
 xbuf_strobe l_strobe  strobe  nc_strobe  vdd vss dbuf
 xbuf_cal    l_cal     cal     calb       vdd vss dbuf
-xbuf_hold   l_hold    hold    holdb      vdd vss dbuf
+* hold is the first, inverting stage of its buffer, from the logic's hold_n
+xbuf_hold   l_hold_n  holdb   hold       vdd vss dbuf
 xbuf_done   l_done    done    nc_done    vdd vss dbuf
 xbuf_cmp    l_cmp_out cmp_out nc_cmp_out vdd vss dbuf
 

@@ -3,8 +3,9 @@
 * ------------------------------------------------------------------------------
 * preamp:    .subckt preamp inp inn outp outn nbias vdd vss
 *            outp rises with inp - inn
-* strongarm: .subckt strongarm inp inn clk out vdd vss
-*            fires on the rising edge of clk, out is 1 when inp is above inn
+* strongarm: .subckt strongarm inp inn clk out nbias vdd vss
+*            fires about 320 ns after the rising edge of clk, out is 1 when
+*            inp is above inn
 .subckt comparator inp inn az azb strobe out nbias vdd vss
 
 * ------------------------------------------------------------------------------
@@ -35,7 +36,7 @@ xhn    inn  xn   az   azb  vdd vss tgate
 * ------------------------------------------------------------------------------
 * Latch
 * ------------------------------------------------------------------------------
-xlatch xp   xn   strobe out vdd vss strongarm
+xlatch xp   xn   strobe out nbias vdd vss strongarm
 
 * ------------------------------------------------------------------------------
 * Wire load estimates

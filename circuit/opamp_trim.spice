@@ -21,22 +21,14 @@ xm4 o1 d1 vdd vdd sg13_lv_pmos w=12u l=1.5u ng=6
 * ------------------------------------------------------------------------------
 * Second stage
 * ------------------------------------------------------------------------------
-* weak inversion for gain, short to keep the gate load on o1 small
-xm6 out o1 vdd vdd sg13_lv_pmos w=40u l=0.5u ng=20
+* near the mirror load's current density (0.56 against 0.62 uA per square),
+* so o1 rests close to d1; 20u also keeps the pole spread under 4
+xm6 out o1 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10
 
-* stacked sink, 5 units (12.5 uA) for the 1.4 pF load
-xm7 out nbias s7 vss sg13_lv_nmos w=40u l=2u ng=10
-xm8 s7 nbias vss vss sg13_lv_nmos w=40u l=2u ng=10
-
-* Push-pull sink. xm9 idles at one unit with its gate held near nbias, and
-* xcg couples the rise of o1 onto it, so a charge packet that lifts the
-* output is pulled back without o1 running to the rail.
-xm9 out g9 vss vss sg13_lv_nmos w=4u l=2u                 ; one nbias unit at rest
-xcg o1 g9 cap_cmim w=14u l=14u                             ; 0.3 pF, 7x the gate of xm9
-* opposed minimum diodes, several GOhm; as in opamp, leakage sets the rest
-* point of g9, 48 mV below nbias at ss, -20 C
-xpa nbias nbias g9 vss sg13_lv_nmos w=0.15u l=5u
-xpb g9 g9 nbias vss sg13_lv_nmos w=0.15u l=5u
+* Class-A stacked sink, 9 units (22.5 uA), sized for the negative slew into
+* 1.4 pF. Every gate here sits on nbias, so no node is held by leakage.
+xm7 out nbias s7 vss sg13_lv_nmos w=72u l=2u ng=18
+xm8 s7 nbias vss vss sg13_lv_nmos w=72u l=2u ng=18
 
 * ------------------------------------------------------------------------------
 * Compensation
@@ -44,7 +36,9 @@ xpb g9 g9 nbias vss sg13_lv_nmos w=0.15u l=5u
 * Rz (2.4 kOhm) sits below 1/gm6; a larger one pushes the pole spread
 * above 4 at ss, -20 C
 xrz o1 nz vss rppd w=1u l=9u b=0
-xcc nz out cap_cmim w=44u l=44u
+* 3.2 pF puts the pole spread of the extracted core near 2.5 beta A0 at
+* typical and 2.3 to 3.3 over the corners
+xcc nz out cap_cmim w=46u l=46u
 
 * ------------------------------------------------------------------------------
 * Trim ladder
@@ -52,34 +46,35 @@ xcc nz out cap_cmim w=44u l=44u
 * M-2M current divider with every gate on nbias, so each leg carries half
 * the current of the one before at any inversion level. The division is
 * exact only while all legs end at the same voltage and no device sees
-* much drain voltage, so the devices are 6u long to cut DIBL and every leg
+* much drain voltage, so the devices are long to cut DIBL and every leg
 * ends in a cascode that holds its top near inp - VGS.
-* The rungs are 3.7 % wider than the leg units to offset the DIBL still
-* left in the saturated top unit of each leg, which makes a leg stronger
-* than half a rung and the MSB too strong, most of all at ff, -20 C.
-* Legs of 6.7u put the LSB near 0.71 mV at typical and above 0.56 mV at
-* -20 C, where gm1 is highest.
-xr1 n1 nbias vss vss sg13_lv_nmos w=6.95u l=6u
-xr2 n2 nbias n1  vss sg13_lv_nmos w=6.95u l=6u
-xr3 n3 nbias n2  vss sg13_lv_nmos w=6.95u l=6u
-xr4 n4 nbias n3  vss sg13_lv_nmos w=6.95u l=6u
-xr5 n5 nbias n4  vss sg13_lv_nmos w=6.95u l=6u
+* The rungs are 2.2 % wider than the leg units to offset the DIBL still
+* left in the saturated top unit of each leg; one percent of rung width moves
+* the MSB step by about a quarter LSB.
+* Units of 11.3u by 14.8u (167 um2, four times the first cut) halve the
+* current mismatch of each unit. W/L sets the LSB near 0.72 mV at typical
+* and 0.57 mV at ff, -20 C, where 31 codes still cover 25.8 mV at the output.
+xr1 n1 nbias vss vss sg13_lv_nmos w=11.55u l=14.8u
+xr2 n2 nbias n1  vss sg13_lv_nmos w=11.55u l=14.8u
+xr3 n3 nbias n2  vss sg13_lv_nmos w=11.55u l=14.8u
+xr4 n4 nbias n3  vss sg13_lv_nmos w=11.55u l=14.8u
+xr5 n5 nbias n4  vss sg13_lv_nmos w=11.55u l=14.8u
 
 * legs of two units: bit 5 at vss down to bit 0 and the half cell at n5
-xl5a m5 nbias vss vss sg13_lv_nmos w=6.7u l=6u
-xl5b c5 nbias m5  vss sg13_lv_nmos w=6.7u l=6u
-xl4a m4 nbias n1  vss sg13_lv_nmos w=6.7u l=6u
-xl4b c4 nbias m4  vss sg13_lv_nmos w=6.7u l=6u
-xl3a m3 nbias n2  vss sg13_lv_nmos w=6.7u l=6u
-xl3b c3 nbias m3  vss sg13_lv_nmos w=6.7u l=6u
-xl2a m2 nbias n3  vss sg13_lv_nmos w=6.7u l=6u
-xl2b c2 nbias m2  vss sg13_lv_nmos w=6.7u l=6u
-xl1a m1 nbias n4  vss sg13_lv_nmos w=6.7u l=6u
-xl1b c1 nbias m1  vss sg13_lv_nmos w=6.7u l=6u
-xl0a m0 nbias n5  vss sg13_lv_nmos w=6.7u l=6u
-xl0b c0 nbias m0  vss sg13_lv_nmos w=6.7u l=6u
-xlha mh nbias n5  vss sg13_lv_nmos w=6.7u l=6u
-xlhb ch nbias mh  vss sg13_lv_nmos w=6.7u l=6u
+xl5a m5 nbias vss vss sg13_lv_nmos w=11.3u l=14.8u
+xl5b c5 nbias m5  vss sg13_lv_nmos w=11.3u l=14.8u
+xl4a m4 nbias n1  vss sg13_lv_nmos w=11.3u l=14.8u
+xl4b c4 nbias m4  vss sg13_lv_nmos w=11.3u l=14.8u
+xl3a m3 nbias n2  vss sg13_lv_nmos w=11.3u l=14.8u
+xl3b c3 nbias m3  vss sg13_lv_nmos w=11.3u l=14.8u
+xl2a m2 nbias n3  vss sg13_lv_nmos w=11.3u l=14.8u
+xl2b c2 nbias m2  vss sg13_lv_nmos w=11.3u l=14.8u
+xl1a m1 nbias n4  vss sg13_lv_nmos w=11.3u l=14.8u
+xl1b c1 nbias m1  vss sg13_lv_nmos w=11.3u l=14.8u
+xl0a m0 nbias n5  vss sg13_lv_nmos w=11.3u l=14.8u
+xl0b c0 nbias m0  vss sg13_lv_nmos w=11.3u l=14.8u
+xlha mh nbias n5  vss sg13_lv_nmos w=11.3u l=14.8u
+xlhb ch nbias mh  vss sg13_lv_nmos w=11.3u l=14.8u
 
 * leg cascodes on inp (vref), widths scaled with the leg currents so that
 * every leg top sits at the same voltage
@@ -130,14 +125,4 @@ xi5p t5b   t5   vdd vdd sg13_lv_pmos w=1u   l=0.13u
 xihn halfb half vss vss sg13_lv_nmos w=0.5u l=0.13u
 xihp halfb half vdd vdd sg13_lv_pmos w=1u   l=0.13u
 
-* ------------------------------------------------------------------------------
-* Wire load estimates
-* ------------------------------------------------------------------------------
-cw_tail tail vss 5f
-cw_d1   d1   vss 20f
-cw_o1   o1   vss 20f
-cw_nz   nz   vss 5f
-cw_out  out  vss 10f
-cw_s7   s7   vss 5f
-cw_g9   g9   vss 5f
 .ends opamp_trim

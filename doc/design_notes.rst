@@ -29,8 +29,12 @@ latch.
 **Latch offset sigma 0.54 mV.** With the latch inputs reset to vdd, the
 current-factor mismatch of the input devices dominated. The latch side of
 the storage capacitors is now held at inn during auto-zero, the latch
-devices are larger and the load resistors higher, which gave 0.08 mV sigma
-at typical and 0.10 mV at slow over the sample runs of the comparator bench.
+devices are larger and the load resistors higher. The figure of 0.08 mV
+sigma once quoted here came from sample runs that were not recorded. The
+offset bench now measures each seed's comparator offset with the logic's
+az and strobe timing: over the 20 seeds of the first full sign-off run of
+this design it had an rms of 0.087 mV at typ, 0.082 mV at slow, 0.038 mV at
+slow_cold and 0.141 mV at fast.
 
 **Crowbar current at the operating point.** The SR latch starts
 metastable in the DC solution and draws 53 uA, so the bench averages the
@@ -68,11 +72,39 @@ the loop gain T as T/(1 + T).
 **Falling-edge overshoot of 44 to 72 %.** In the settling benches the
 charge packet lifts the output faster than a fixed 10 uA sink can pull it
 back, so the first-stage output runs to the rail and the output undershoots
-on recovery. A larger fixed sink (17.5 to 20 uA) raised gm6 and pushed the
-pole spread to 5 to 20 at ss, -20 C, and a smaller Miller capacitor to
-correct that made the slew sink-limited again. The second stage now has a
-push-pull sink: a device whose gate is coupled from the first-stage output
-by a 0.3 pF cap_cmim and held near nbias by two opposed long diodes.
+on recovery. The first cut added a push-pull sink whose gate (g9) was
+coupled from the first-stage output by 0.3 pF and held near nbias by two
+opposed minimum diodes.
+
+**Sink gate held by leakage.** Those diodes pass under 1 pA at slow_cold,
+so g9 had no defined DC level. The whole circuit's operating point put g9
+about 250 mV above nbias at slow_cold, which moved the follower offsets by
+2 mV, doubled the supply current, and made the stability and settling
+benches (which started g9 at its rest value) describe another circuit. A
+switched-capacitor refresh would not have helped, because a switched
+capacitor is open at DC. Both op amps now have a class-A stacked sink on
+nbias (opamp 8 units, 20 uA; opamp_trim 9 units, 22.5 uA), so every gate
+in them is driven from the bias line. The larger sink current raised gm6
+and the pole spread (5.9 at slow_cold for opamp_trim), so xm6 was made
+narrower, near the current density of the mirror load (opamp_trim 20u,
+opamp 16u), which also brings o1 close to d1. opamp needed a shorter
+nulling resistor (7.5u, 2.0 kOhm) to keep its spread under 4 at ss, -20 C.
+With these, the stab and settle benches give spreads of 2.35 to 3.65, Q of
+0.52 to 0.65, settling of 182 to 252 ns and overshoot under 1 % at the four
+corners, and the same rows hold at the four crossing corners. Supply power
+at typical rose from 80.7 to 101 uW (power bench, same runs).
+
+**Bias window.** The sink gate is now nbias itself, and the stab and settle
+benches take nbias from the same bias tree as the whole circuit, so they
+see the level that the whole circuit reaches (they print it as nbias_v: 286
+mV at typ, 295 mV at slow, 349 mV at slow_cold, 271 mV at fast). Shifting
+the line in those benches (``--at nb_shift=-0.03,-0.015,0.015,0.03``) shows
+the window over which the rows hold. Raising nbias by 15 mV takes the pole
+spread at slow_cold to 4.50 (opamp) and 4.46 (opamp_trim), so the window
+there is about +6 mV up. Lowering it by 30 mV takes settling at slow to
+357 to 359 ns, so the window is about -25 mV down. Every other corner holds
+over +-30 mV. The upper edge at slow_cold is about four sigma of the bias
+diode's own threshold mismatch (1.4 mV for a 4u/2u device).
 
 **Trim DNL of 2.8, then 0.7 to 1.4 LSB.** Leg current depended on the
 voltage at the top of the leg (DIBL in the saturated top unit, about 3 %
@@ -80,6 +112,16 @@ per 0.1 V at L = 2 um), and the leg tops sat on first-stage nodes that move
 with vdd. Each leg of the M-2M ladder now has a cascode with its gate on
 inp, the ladder devices are 6 um long, and the rungs are drawn 3.7 % wider
 than the legs.
+
+**Ladder mismatch.** Threshold mismatch of the 40 um2 ladder units gave a
+worst MSB step 0.98 LSB off over 20 draws at slow_cold. The units are now
+11.3u by 14.8u (167 um2), which halves the current mismatch of each. The
+longer channel left less DIBL to correct, so the rung excess of 3.7 % gave
+a nominal DNL of 0.35 to 0.58 LSB. A sweep of the rung width (10.4u to
+11.6u in the trim_dac bench at the four corners) showed about one LSB of
+MSB error per 3.7 % of rung width, with the least error at 2.2 % (rungs
+11.55u against legs 11.3u): nominal DNL 0.04 to 0.20 LSB, LSB 0.57 to
+0.88 mV at the follower.
 
 **Steering without local inverters.** An NMOS-to-o1, PMOS-to-d1 pair
 would have saved 14 devices, but at ss, -20 C the PMOS barely conducts
@@ -113,6 +155,58 @@ of the wrapper's vector.
 decision by a change of cmp_out and so missed one that kept its value. It
 now times each decision from the falling edge of strobe.
 
+**Latch fired before p1.** The logic raises strobe on the clock edge that
+opens p1, so the latch judged vout about 3 ns after the edge, late in p2's
+settling rather than in the p1 value that the SAR converter samples. The
+strongarm cell now fires on a copy of the strobe delayed by a 0.48 pF ramp
+charged from a quarter of one nbias unit, 270 to 370 ns over the four
+corners and 240 to 338 ns at the crossings (comparator bench, delay_ns),
+while the falling edge passes at once. The comparator bench now times the
+resolution from that delayed edge.
+
+**Output step after done.** Keeping or clearing the last bit and releasing
+the half cell on the edge that raised done left vout up to 1.25 LSB off at
+done, settling over about 50 clocks. Slot 0 now lasts 16 clocks (the first
+decision falls 81 clocks after release, logic_cosim bench), and a final
+slot of 40 clocks follows the last decision with the final code applied and
+the half cell off, so done still rises at clock 442.
+
+**Test-mode decision 66 clocks after release.** That left too little time
+for the start residual to decay before the bracket decision. The first
+decision after a code is loaded now waits out a lead of 26 clocks, 90 clocks
+in all (logic_cosim bench), and registers at clock 92 after release (Icarus
+reset test), inside the 96 clocks at which trim_flip reads.
+
+**Clock edges set the whole circuit's time step.** A 40 us test-mode run at
+typical took 697 accepted and 248 rejected timepoints and 3006 Newton
+iterations per clock, 91 % of the points within 40 ns of a clock edge. Each
+phase edge rippled through five to eight gates, and each gate edge needed
+its own run of 10 to 20 ps steps. Each request is now one NAND gate of the
+clock and the other phase's ramp. The ramps are read directly by the next
+gate, and each ramp is emptied from the node that starts the same phase
+edge, so an edge passes through two or three gates. The same run now takes
+610 points and 2701 iterations per clock (make speed). The generator keeps
+13.5 ns of non-overlap at typ, 8.5 ns at fast and 23.3 ns at slow, with
+early leads of 5.9 ns or more and edges under 1.2 ns at its load (clkgen
+bench at the four corners and the four crossings).
+
+**Generator variants that did not help.** A NAND driver reading its ramp
+directly gave 1.9 ns edges and 8 % fewer points. A regenerative PMOS on
+each ramp, longer channels in the small gates, a NOR request on the clock
+with a falling ramp, and a precharged falling lead ramp each cost points in
+the generator's own bench (564 to 656 per clock, against 571 for the design
+kept).
+
+**No operating point at fast.** With the new clock generator the whole
+circuit at fast stopped at time 0 after 24 analog and event alternations at
+the comparator, with vout at 1.09 V. The cosimulated logic drives every
+output low until the first clock edge, so hold was low in the DC solution
+and the integrators had no DC path. hold now leaves the logic's wrapper
+inverted (hold_n) and is taken from the inverting first stage of its
+buffer, so the operating point sees the integrators held, as the reset
+state has them. The 40 us run at fast then finds its operating point with
+ngspice's default trtol.
+
 5 Benches and flow
 ------------------
 
@@ -142,31 +236,98 @@ a deck and log of its own; any other failure still stops the bench.
 brace expression in a .control line, so ``tran 5n {tstop}`` stopped with an
 invalid TSTOP. The command benches write the number into the deck.
 
-6 Open
+**Simulator options against vout.** Each change of options was held to
+vout at the end of p1 within 20 uV of the reference (gear, reltol 1e-4,
+trtol 1) over the 40 us test-mode run (make speed with --compare). method=trap
+moved vout by 6.6 uV at typical and 4.4 uV at slow_cold but by 35.6 uV at
+fast, so it is not used. trtol 3 moved vout by 27 to 28 uV at typical with
+either method and stopped trap at slow_cold with 'timestep too small'.
+reltol 1e-3 with trap gave 1.84 times fewer iterations but moved vout by
+123 uV at typical and stopped at slow_cold. The configuration keeps gear
+with reltol 1e-4. With the schematic core the whole circuit ran at 15 to
+25 us of circuit time per CPU minute on this machine; with the extracted
+core, make speed on commit a05d45c gave 11.87 us per CPU minute at the same
+2694 iterations per clock, so each iteration costs more. CPU time of one deck varied by up to 1.5
+times between runs while other jobs shared the machine, so iterations per
+clock are the repeatable figure.
+
+**Offset after calibration read as a missing prefix.** In the clean-clone
+CI run of commit 8a17d61 the whole circuit's offset after calibration at
+typical was 0.0515 mV, and signoff failed typ_run_offset because a figure
+40 times below its 2 mV limit seemed to lack its unit's prefix. The post
+script prints it in mV (abs(offset) * 1e3), so the typ_run bench now lists
+offset_mv as printed.
+
+**Repeated times in a record.** The gain run at slow_cold wrote two rows
+at 219 us with the same time, and the record reader refused it as time that
+does not increase. ngspice writes such rows at breakpoints and at events of
+the logic. The reader now keeps the last row of a repeated time and still
+refuses time that runs backwards.
+
+6 Offset model and calibration
+------------------------------
+
+**Trim curve bends over the range.** Leg weights taken from code 0 predicted
+code 63 0.74 LSB off at typical, because the first stage turns the steered
+current into offset along a curve that bends by a few per cent at the range
+ends. The model now fits a cubic in the steered sum to 16 codes of one
+clocked run (each bit from both ends, and the half cell either side of the
+middle). Its residual is 0.01 LSB, and a sweep of all 64 codes at typical
+differs from it by at most 0.025 LSB (runs/superposition.csv).
+
+**Offset runs stopped at slow_cold.** The comparator deck of the offset bench
+stopped with 'timestep too small' at vref at the latch strobe, and one trim
+run stopped the same way just after a clock edge, at every trtol. The
+comparator deck now feeds vref through 1 kOhm, as the comparator bench
+does, and a deck that still stops this way is run once more with
+``.option trtol=1``. Over 20 seeds at slow_cold, two comparator decks still
+stopped at the latch's firing (seeds 11 and 17), and both ran through with
+vref behind the top cell's 50 Ohm, where two other seeds stop. The bench
+now tries 50 Ohm after 1 kOhm before a seed counts as failed; seed 11 then
+gave -0.017 mV, and seed 1 kept its 0.002 mV.
+
+**Ladder DNL still above 0.25 LSB (attempt 2).** Over the 20 seeds of the
+first full sign-off run of this design the worst DNL was 0.20 LSB at typ,
+0.26 at slow, 0.41 at slow_cold and 0.31 at fast (attempt 1, the first cut:
+0.98 LSB at slow_cold). The calibrated offset still stays under 0.73 mV at
+every corner and seed, so the offset row holds, but the budget of the plan
+is not met. A third attempt would grow the units again or make the two top
+bits unary in a common-centroid array.
+
+**Offset bench over its CPU budget.** One seed took 84 to 174 CPU seconds
+in the first runs, against the plan's one minute, because the 39-clock trim
+run spends about 3 s a clock in the clock-edge bursts. The bench prints its
+CPU time per seed; with the extracted core, the clean-clone CI run of
+commit 8a17d61 printed 138 to 623 CPU s a seed, 14672 s over the 80 seeds,
+still over the budget (``ci_time`` in ``signoff/pending``).
+
+**Bracket at slow_cold (attempt 2, met).** The first circuit read +5.0 mV at
+code 35 and +7.4 mV at code 37 at slow_cold, both above vref, because the
+push-pull sink's leakage-held gate had moved in the whole circuit. With the
+class-A sinks, the new offset model and the 90-clock test-mode decision,
+trim_flip at slow_cold put the model's code at 29 (model offset -0.14 mV,
+LSB 1.40 mV) and the whole circuit read -1.53 mV at code 28 and +1.25 mV at
+code 30, so the comparator decided low and high.
+
+7 Drawn core
+------------
+
+**Finger width changed by the layout.** The first layout drew the class-A
+sink as 9 fingers of 8 um instead of the schematic's 18 of 4 um. LVS still
+matched, because it compares total width, but the models see the finger
+width, and stab_out of the whole filter on the extracted core gave a pole
+spread of 4.45 and Q of 0.458 at slow_cold. A schematic with 8 um fingers
+reproduced the miss (spread 5.48). Every device now keeps the schematic's
+finger width.
+
+**Pole spread of the extracted core near its lower bound at fast.** The
+wiring of the drawn core (1.63 pF in all, 80 fF on the output) put the
+pole spread at fast at 2.13 and Q at 0.684. The Miller capacitor was grown
+from 44 to 46 um square, which gives 2.29 to 3.29 and Q of 0.53 to 0.65 on
+the extracted core at the four corners, with settling of 226 to 270 ns.
+
+8 Open
 ------
-
-**Bracket decided alike at slow_cold (attempt 1).** trim_flip at
-slow_cold put the model's code at 36, but the whole circuit reads
-+5.0 mV at code 35 and +7.4 mV at code 37 (model: -1.3 and +1.0 mV), so
-the comparator reports high at both. At typical and slow the gain bench
-shows the whole circuit's DC output within 0.05 and 0.16 LSB of the model,
-so the gap is special to the cold corner; the same gain bench at
-slow_cold puts the DC output at code 32 4.8 LSB above the model (+0.86 mV
-against -4.6 mV). The output also still drifts by
-1.1 mV between clocks 30 and 98, long after the filter's own 11 us decay.
-The push-pull gate g9 of both op amps is held only by leakage, which is
-least at -20 C, and the clocked swing of the first-stage output reaches it
-through the coupling capacitor, so its rest point can move in the whole
-circuit where the block benches do not move it. A follower of opamp_trim
-at slow_cold, disturbed once by a 0.15 V input step and not clocked, showed
-no lasting shift (0.6048 V before and 200 us after). The next attempt
-gives g9 a bias path that does not depend on leakage and repeats trim_flip
-at slow_cold.
-
-**g9 held by leakage.** The gate of the push-pull sink sits behind
-several GOhm of opposed diodes. At slow_cold it rests 48 mV below nbias, so
-the device idles near 0.5 uA there. Every row passes at that point, but the
-bias is not firm.
 
 **Bias lines against a drain swing.** A 4u/2u user's own output
 conductance changes its current by a factor of 1.26 to 1.30 between 0.15 V
@@ -177,6 +338,6 @@ budget is not met as written.
 **Latch offset not stored.** Auto-zero stores the preamplifier's offset
 only; the latch's own offset is divided by the preamplifier gain of 33 to 59.
 
-**Systematic offset.** opamp shows 2.6 mV (typical) and 3.8 mV (slow) at
-its input and opamp_trim about 2.3 mV, about -5 mV and -7.4 mV at the
-output, close to the 8 mV budget.
+**Systematic offset.** With the second stages at the current density of
+their mirror loads, the untrimmed output offset at typical fell from about
+-5 mV to 2.99 mV (offset bench at the nominal seed).

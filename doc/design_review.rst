@@ -29,19 +29,21 @@ stands in ``signoff/pending`` under the key given.
      - high
      - Half-LSB cell in opamp_trim, high during the decisions.
      - ``trim_dac`` bench prints the half step against the LSB (0.48 LSB at
-       every corner). The offset_calibrated row and the cocotb case with the
-       threshold at +0.4 and +0.6 LSB are not built yet (``offset_bench``,
-       ``cocotb_bench``).
+       every corner). offset_calibrated row (offset bench, 20 seeds at every
+       corner) and calibration_code_error row. The cocotb case with the
+       threshold at +0.4 and +0.6 LSB is not built yet (``cocotb_bench``).
    * - DR2
      - trim_flip decided on the start-up transient.
      - high
      - Hold switches reset both integrators while the synchronised reset is
        asserted, inputs are synchronised, and the test-mode decision falls
-       64 clocks after the release.
+       90 clocks after a code is loaded (LR11).
      - trim_bracket row (whole circuit from reset at every corner); the
-       Icarus reset test checks the first test-mode decision at clock 66.
-       The run started with both integrators at a rail and the cocotb case
-       are not built yet (``rail_start_run``, ``cocotb_bench``).
+       Icarus reset test checks the first test-mode decision at clock 92;
+       ``make rail_start`` runs the whole calibration at typical with V1 at
+       vdd and vout at ground and records the final code in
+       ``runs/rail_start.csv``. The cocotb case is not built yet
+       (``cocotb_bench``).
    * - DR3
      - The model's code ignores switch charge, so the bracket codes decide
        alike.
@@ -60,14 +62,16 @@ stands in ``signoff/pending`` under the key given.
      - Trim range at -20 C too small for the offset spread.
      - medium
      - Budgets on opamp offset sigma, systematic offset and range.
-     - Not built yet: offset row over 20 seeds with the final codes printed
-       (``offset_bench``). The ``trim_dac`` bench prints the range.
+     - offset_calibrated row over 20 seeds at every corner; the offset bench
+       prints each seed's final code and fails a seed that ends at code 0
+       or 63. The ``trim_dac`` bench prints the range.
    * - DR6
      - Auto-zero held for a whole slot leaks before the strobe at 85 C.
      - medium
      - az over the last clocks of each slot, falling one clock before strobe.
-     - ``comparator`` bench with that timing. The per-seed comparator offset
-       bench is not built yet (``offset_bench``).
+     - ``comparator`` bench with that timing; the offset bench measures each
+       seed's comparator offset with the az and strobe timing read from an
+       Icarus run of cal_logic.
    * - DR7
      - With damping on INT2 the trim never moves vout.
      - high
@@ -102,6 +106,106 @@ The second review also worked by reading only.
      - A configuration of kind analog for opamp_trim with its layout, DRC,
        LVS and the extracted netlist in settle_out, failing when it is
        missing.
-     - Not built yet: the core is not drawn (``drawn_core``). Until then
-       both rows are judged on the schematic only, and the datasheet marks
-       them so.
+     - ``signoff/opamp_trim.toml``: DRC, LVS and settle_out on the extracted
+       core at the four corners.
+
+3 Findings of the review of the first circuit
+---------------------------------------------
+
+The first whole circuit was reviewed by simulation of its op amps, trim
+ladder and offset model at the four corners and over 20 threshold-voltage
+draws of the ladder. The table below lists each finding with its repair and
+the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 26 8 26 30
+
+   * - Name
+     - Failing case
+     - Severity
+     - Repair
+     - Test or run
+   * - LR1
+     - The push-pull sink gate g9 was held by leakage alone and sat 250 mV
+       above nbias in the whole circuit at slow_cold.
+     - high
+     - Class-A stacked sinks on nbias in both op amps (20 uA and 22.5 uA),
+       xm6 narrowed and opamp's nulling resistor shortened to keep the pole
+       spread inside 2 to 4.
+     - Every gate of both op amps is on a driven node. The stab and settle
+       benches print nbias_v, the sink gate, at every corner; trim_bracket
+       row at slow_cold; gain bench prints the DC output against the model.
+   * - LR2
+     - Stability and settling were shown at a rest point of g9 that the
+       whole circuit did not reach.
+     - high
+     - The benches take nbias from the same bias tree as the whole circuit,
+       and a bias window was measured.
+     - stab and settle rows at every corner; the window (nb_shift of
+       +-15 and +-30 mV) is in the design notes.
+   * - LR3
+     - Ladder DNL up to 0.98 LSB over 20 draws at slow_cold.
+     - medium
+     - Ladder units four times the area (11.3u by 14.8u) with the rung
+       excess set again (2.2 %).
+     - Offset bench prints worst DNL and INL for every seed at every
+       corner; offset_calibrated row. The worst DNL over 20 seeds is 0.20
+       LSB at typ but 0.26 to 0.41 LSB at the other corners, so the budget
+       stands open in ``signoff/pending`` (``trim_dnl``).
+   * - LR4
+     - The offset model came from 64 isolated operating points and from
+       integrators driven and loaded by ideal stand-ins.
+     - medium
+     - One clocked run per seed with INT1 driving INT2 through the real K5,
+       INT2 driving K6, the comparator and the converter load, codes swept
+       within the run.
+     - Offset bench; gain bench prints the whole circuit's DC output minus
+       the model in LSB at every corner.
+   * - LR5
+     - Claims in comments and notes without a run behind them.
+     - medium
+     - The g9 comment went with the push-pull sink. The latch offset claim
+       is replaced by the offset bench's per-seed comparator offsets.
+     - Offset bench at every corner and seed.
+   * - LR6
+     - The latch fired about 3 ns after the clock edge, before p1.
+     - low
+     - The strongarm fires on a copy of the strobe delayed by 270 to 370 ns
+       over the corners.
+     - ``comparator`` bench prints delay_ns at the four corners and the
+       crossings.
+   * - LR7
+     - 91 % of the whole circuit's timepoints fell in clock-edge bursts.
+     - high
+     - Clock generator with fewer gates in series per edge, then simulator
+       options shown within 20 uV of vout.
+     - ``make speed``; clkgen bench at every corner and the crossings. The
+       new generator gives 1.11 times fewer iterations; no option change
+       kept vout within 20 uV at all three corners, and 40 us per CPU
+       minute is not reached (``speed`` in ``signoff/pending``).
+   * - LR8
+     - vout stepped by up to 1.25 LSB after done.
+     - medium
+     - Slot 0 of 16 clocks and a final slot of 40 clocks with the final code
+       applied and the half cell off; done stays at clock 442.
+     - Icarus reset test (done at 442); typ_run prints first_p1_offset_mv
+       beside the settled offset.
+   * - LR9
+     - A switched-capacitor bias has no operating point for the AC benches.
+     - medium
+     - Class-A sink on nbias (see LR1).
+     - stab and settle benches print nbias_v at every corner.
+   * - LR10
+     - The offset bench read literally needs 10 CPU minutes a seed.
+     - high
+     - Leg weights from 16 codes of one run, with a cubic for the bend of
+       the first stage; a 64-code sweep confirms it.
+     - Offset bench prints its CPU time per seed; ``make superposition``
+       records the sweep in ``runs/superposition.csv``.
+   * - LR11
+     - The c - 1 side of the bracket kept about 0.32 LSB at fast.
+     - high
+     - Test-mode decision 90 clocks after a code is loaded; model held to
+       the whole circuit within 0.25 LSB.
+     - trim_bracket row at four corners; gain bench's dc_minus_model_lsb.

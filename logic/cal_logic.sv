@@ -23,14 +23,20 @@ module cal_logic (
     // -------------------------------------------------------------------------
     // Schedule
     // -------------------------------------------------------------------------
-    // Every slot ends at count 63. Slot 0 starts at count 8, so that it lasts
-    // 56 clocks, and slots 1 to 6 decide trim bits 5 to 0. Slot 7 is done.
+    // Every slot ends at count 63. Slot 0 lasts 16 clocks and slots 1 to 6
+    // decide trim bits 5 to 0. Slot 7 lasts 40 clocks with the final code
+    // applied and the half cell released, so that vout has settled when done
+    // rises. In test mode the first decision after a code is loaded waits
+    // out a lead of 26 clocks, 90 clocks in all, then one every 64.
 
     localparam logic [5:0] SLOT_END      = 6'd63;
-    localparam logic [5:0] SLOT_0_START  = 6'd8;
+    localparam logic [5:0] SLOT_0_START  = 6'd48;
+    localparam logic [5:0] FINAL_START   = 6'd24;
+    localparam logic [5:0] TEST_START    = 6'd38;
     localparam logic [5:0] AZ_FIRST      = 6'd46;
     localparam logic [5:0] AZ_LAST       = 6'd61;
     localparam logic [2:0] LAST_BIT_SLOT = 3'd6;
+    localparam logic [2:0] FINAL_SLOT    = 3'd7;
     localparam logic [5:0] FIRST_TRIAL   = 6'b100000;
 
     // -------------------------------------------------------------------------
@@ -68,6 +74,7 @@ module cal_logic (
     logic [5:0] count,   count_next;
     logic [2:0] slot,    slot_next;
     logic       testing, testing_next;
+    logic       lead,    lead_next;
     logic [5:0] trim_next;
     logic       half_next, cal_next, hold_next, done_next, cmp_next;
     logic       deciding;
@@ -80,6 +87,7 @@ module cal_logic (
         count_next   = count;
         slot_next    = slot;
         testing_next = testing;
+        lead_next    = lead;
         trim_next    = trim;
         half_next    = half;
         cal_next     = cal;
@@ -92,8 +100,9 @@ module cal_logic (
             hold_next = 1'b0;
             if (test_mode) begin
                 testing_next = 1'b1;
+                lead_next    = 1'b1;
                 trim_next    = code_sync;
-                count_next   = 6'd0;
+                count_next   = TEST_START;
                 half_next    = 1'b0;
                 cal_next     = 1'b0;
             end else begin
@@ -104,6 +113,7 @@ module cal_logic (
             if (!test_mode) begin
                 // restart calibration through one clock of hold
                 testing_next = 1'b0;
+                lead_next    = 1'b0;
                 slot_next    = 3'd0;
                 count_next   = SLOT_0_START;
                 trim_next    = FIRST_TRIAL;
@@ -114,18 +124,23 @@ module cal_logic (
                 cmp_next     = 1'b0;
             end else if (code_sync != trim) begin
                 trim_next  = code_sync;
-                count_next = 6'd0;
+                lead_next  = 1'b1;
+                count_next = TEST_START;
             end else begin
                 count_next = count + 6'd1;
-                if (count == SLOT_END)
-                    cmp_next = cmp;
+                if (count == SLOT_END) begin
+                    lead_next = 1'b0;
+                    if (!lead)
+                        cmp_next = cmp;
+                end
             end
 
         end else if (test_mode) begin
             // test mode entered during or after calibration
             testing_next = 1'b1;
+            lead_next    = 1'b1;
             trim_next    = code_sync;
-            count_next   = 6'd0;
+            count_next   = TEST_START;
             half_next    = 1'b0;
             cal_next     = 1'b0;
             done_next    = 1'b0;
@@ -134,17 +149,19 @@ module cal_logic (
             count_next = count + 6'd1;
             if (count == SLOT_END) begin
                 slot_next = slot + 3'd1;
-                if (slot != 3'd0) begin
+                if (slot == FINAL_SLOT) begin
+                    done_next = 1'b1;
+                    cal_next  = 1'b0;
+                end else if (slot != 3'd0) begin
                     cmp_next = cmp;
                     // vout above vref means the trial code is too high
                     if (cmp)
                         trim_next[LAST_BIT_SLOT - slot] = 1'b0;
                 end
                 if (slot == LAST_BIT_SLOT) begin
-                    done_next = 1'b1;
-                    half_next = 1'b0;
-                    cal_next  = 1'b0;
-                end else begin
+                    half_next  = 1'b0;
+                    count_next = FINAL_START;
+                end else if (slot != FINAL_SLOT) begin
                     trim_next[LAST_BIT_SLOT - slot - 3'd1] = 1'b1;
                 end
             end
@@ -153,7 +170,9 @@ module cal_logic (
 
     // comparator window of the coming clock
     assign deciding = !hold_next &&
-                      (testing_next || (!done_next && slot_next != 3'd0));
+                      ((testing_next && !lead_next) ||
+                       (!testing_next && !done_next && slot_next != 3'd0 &&
+                        slot_next != FINAL_SLOT));
 
     // -------------------------------------------------------------------------
     // Registers
@@ -164,6 +183,7 @@ module cal_logic (
             count   <= SLOT_0_START;
             slot    <= 3'd0;
             testing <= 1'b0;
+            lead    <= 1'b0;
             trim    <= FIRST_TRIAL;
             half    <= 1'b1;
             cal     <= 1'b1;
@@ -176,6 +196,7 @@ module cal_logic (
             count   <= count_next;
             slot    <= slot_next;
             testing <= testing_next;
+            lead    <= lead_next;
             trim    <= trim_next;
             half    <= half_next;
             cal     <= cal_next;

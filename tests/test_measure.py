@@ -225,12 +225,21 @@ def test_read_wrdata_good(tmp_path):
     (GOOD.replace("2.50000000e-03", "nan"), "NaN"),
     (GOOD.replace("  1.00000000e+00 \n", " \n", 1), "columns"),
     (GOOD[:-20], "truncated"),
-    (GOOD.replace("2.00000000e-10", "1.00000000e-10"), "does not increase"),
+    (GOOD.replace("2.00000000e-10", "0.50000000e-10"), "does not increase"),
     (GOOD.split("\n", 1)[1], "header"),
 ])
 def test_read_wrdata_bad(tmp_path, text, reason):
     with pytest.raises(MeasurementError, match=reason):
         read_wrdata(write(tmp_path, text))
+
+
+def test_read_wrdata_keeps_the_last_row_of_a_repeated_time(tmp_path):
+    text = GOOD.replace(" 2.00000000e-10  2.50000000e-03",
+                        " 1.00000000e-10  1.50000000e-03", 1) + \
+        " 2.00000000e-10  2.50000000e-03  1.00000000e+00 \n"
+    record = read_wrdata(write(tmp_path, text))
+    assert list(record["time"]) == pytest.approx([0, 1e-10, 2e-10])
+    assert record["v(out)"][1] == pytest.approx(1.5e-3)
 
 
 def test_read_wrdata_missing(tmp_path):

@@ -7,8 +7,9 @@ import math
 import numpy as np
 import pytest
 
-from circtrimfilter.model import (Capacitors, OffsetModel, butterworth_gain_db, capacitors,
-                                  gain_db, output_offset, poles, response)
+from circtrimfilter.model import (BITS, CODES, MIDDLE_CODE, Capacitors, OffsetModel, Trim,
+                                  butterworth_gain_db, capacitors, fit_trim, gain_db,
+                                  linearity, output_offset, poles, response)
 
 UNIT = 0.3e-12
 
@@ -81,14 +82,107 @@ def test_offset_gains_of_the_two_op_amps():
     assert output_offset(caps, 0.0, vos1) == pytest.approx(ratio * vos1, rel=1e-9)
 
 
+def straight_trim(step, base):
+    """A trim whose INT2 offset rises by step a code, base at the middle of the range."""
+    return Trim(base=base, weights=step * 2.0 ** np.arange(BITS), half_weight=-step / 2)
+
+
 def test_best_code_and_step():
     caps = capacitors()
     step = 0.68e-3
-    follower = (np.arange(64) - 32) * step
-    model = OffsetModel(caps=caps, int1_settled=0.0, int2_offset_middle=-5.2 * step,
-                        follower=follower)
-    assert model.best_code() == 37
+    model = OffsetModel(caps=caps, int1_settled=0.0, trim=straight_trim(step, 4.7 * step))
+    assert model.int2_offset(MIDDLE_CODE) == pytest.approx(5.2 * step, rel=1e-9)
+    assert model.best_code() == 27
     assert model.step_per_code() == pytest.approx(caps.c4 / caps.c6 * step, rel=1e-9)
-    rising = OffsetModel(caps=caps, int1_settled=0.0, int2_offset_middle=5.2 * step,
-                         follower=follower)
-    assert rising.best_code() == 27
+    falling = OffsetModel(caps=caps, int1_settled=0.0, trim=straight_trim(step, -5.7 * step))
+    assert falling.best_code() == 37
+
+
+def test_first_op_amp_and_output_step_enter_with_their_signs():
+    caps = capacitors()
+    step = 0.7e-3
+    plain = OffsetModel(caps=caps, int1_settled=0.0, trim=straight_trim(step, 0.0))
+    shifted = OffsetModel(caps=caps, int1_settled=2e-3, trim=straight_trim(step, 0.0),
+                          output_step=0.1e-3)
+    ratio = caps.c4 / caps.c6
+    assert shifted.output(20) - plain.output(20) == pytest.approx(-ratio * 2e-3 + 0.1e-3,
+                                                                   rel=1e-9)
+    # the half cell lowers the output by half a step
+    assert plain.output(20, 1) - plain.output(20) == pytest.approx(-ratio * step / 2, rel=1e-9)
+
+
+def test_code_outside_the_range_is_refused():
+    model = OffsetModel(caps=capacitors(), int1_settled=0.0, trim=straight_trim(1e-3, 0.0))
+    for code in (-1, CODES, 2.5):
+        with pytest.raises(ValueError):
+            model.output(code)
+
+
+# ------------------------------------------------------------------------------
+# Trim curve
+# ------------------------------------------------------------------------------
+
+def measured_points(trim, points):
+    return [trim.offset(code, half) for code, half in points]
+
+
+def test_fit_recovers_weights_and_bend():
+    weights = 0.78e-3 * 2.0 ** np.arange(BITS) * (1 + np.array([0.02, -0.01, 0.03, -0.02, 0.01, -0.015]))
+    truth = Trim(base=0.3e-3, weights=weights, half_weight=-0.39e-3, square=-0.2, cube=22.0)
+    points = [(0, 0), (63, 0)] + [p for bit in range(BITS) for p in ((1 << bit, 0), (63 - (1 << bit), 0))]
+    points += [(32, 1), (31, 1)]
+    trim, residual = fit_trim(points, measured_points(truth, points))
+    assert residual < 1e-9
+    assert trim.weights == pytest.approx(weights, rel=1e-6)
+    assert trim.half_weight == pytest.approx(-0.39e-3, rel=1e-6)
+    assert trim.cube == pytest.approx(22.0, rel=1e-4)
+    for code in range(CODES):
+        assert trim.offset(code) == pytest.approx(truth.offset(code), abs=1e-9)
+
+
+def test_fit_refuses_points_that_leave_a_weight_open():
+    truth = Trim(base=0.0, weights=1e-3 * 2.0 ** np.arange(BITS), half_weight=-0.5e-3)
+    points = [(code, 0) for code in (0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11)]
+    with pytest.raises(ValueError):
+        fit_trim(points, measured_points(truth, points))
+    good = [(0, 0), (63, 0)] + [(1 << bit, 0) for bit in range(BITS)] + [(31, 1), (32, 1), (62, 0)]
+    offsets = measured_points(truth, good)
+    with pytest.raises(ValueError):
+        fit_trim(good, offsets[:-1])
+    offsets[3] = float("nan")
+    with pytest.raises(ValueError):
+        fit_trim(good, offsets)
+
+
+# ------------------------------------------------------------------------------
+# Linearity
+# ------------------------------------------------------------------------------
+
+def test_linearity_of_a_straight_line_is_zero():
+    dnl, inl = linearity(0.8e-3 * np.arange(CODES) - 25e-3)
+    assert dnl == pytest.approx(0, abs=1e-9)
+    assert inl == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_linearity_takes_the_worst_step_in_either_order(sign):
+    outputs = np.arange(CODES, dtype=float)
+    outputs[40:] += 0.6           # one step of 1.6 LSB before the end-point fit
+    outputs[10:] -= 0.3           # and one of 0.7
+    outputs = sign * outputs
+    lsb = (outputs[-1] - outputs[0]) / (CODES - 1)
+    dnl, inl = linearity(outputs)
+    steps = np.diff(outputs) / lsb - 1
+    assert dnl == pytest.approx(np.max(np.abs(steps)), rel=1e-12)
+    assert dnl == pytest.approx(1.6 / (1 + 0.3 / 63) - 1, rel=1e-9)
+    reversed_dnl, reversed_inl = linearity(outputs[::-1])
+    assert (reversed_dnl, reversed_inl) == pytest.approx((dnl, inl), rel=1e-12)
+
+
+def test_linearity_refuses_garbled_outputs():
+    with pytest.raises(ValueError):
+        linearity([1.0, 2.0])
+    with pytest.raises(ValueError):
+        linearity(np.zeros(CODES))
+    with pytest.raises(ValueError):
+        linearity([0.0, float("nan"), 2.0, 3.0])

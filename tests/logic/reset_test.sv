@@ -9,7 +9,7 @@ module reset_test;
     localparam int PERIOD              = 1000;
     localparam int THRESHOLD           = 41;
     localparam int DONE_CLOCK          = 442;
-    localparam int TEST_DECISION_CLOCK = 66;
+    localparam int TEST_DECISION_CLOCK = 92;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -123,7 +123,7 @@ module reset_test;
         #(PERIOD / 4) rst_n = 1'b0;
         #1 check_reset_state("after reset in calibration");
 
-        // test mode from reset, first decision registered at clock 2 + 64
+        // test mode from reset, first decision registered at clock 2 + 90
         test_en   = 1'b1;
         test_code = 6'd17;
         #(PERIOD / 4) rst_n = 1'b1;

@@ -21,10 +21,13 @@ with the damping on the first integrator (INT1) and the output taken from the
 undamped second one (INT2). The DC output is then set by the charge balance at
 INT1's summing node, so the trim in INT2's op amp moves it by K4/K6 = 1.49
 times its input-referred step. The DC gain is -1 (the output is inverted about
-vref). Both op amps are two-stage Miller amplifiers compensated by closed-loop
-pole placement: the pole spread p2/p1 lies between 2 beta A0 and 4 beta A0 at
-the feedback factor that each integrator presents while it settles, which keeps
-the closed-loop Q between 0.5 and 0.707.
+vref). Both op amps are two-stage Miller amplifiers with class-A stacked sinks
+on their bias line, compensated by closed-loop pole placement: the pole spread
+p2/p1 lies between 2 beta A0 and 4 beta A0 at the feedback factor that each
+integrator presents while it settles, which keeps the closed-loop Q between
+0.5 and 0.707. The output op amp with its trim ladder and Miller capacitor is
+drawn in Magic from the kit's generators, and every simulation of the filter
+uses its extracted netlist.
 
 ```
                       vref                                   vref
@@ -41,76 +44,146 @@ the closed-loop Q between 0.5 and 0.707.
  rst_n, test_en, test_code[5:0] --------------------> cal_logic   +-- az, strobe, cal, hold, done, cmp_out
 ```
 
+The calibration runs from reset release as follows. Slot 0 lets the filter
+settle for 16 clocks at the first trial code, six slots of 64 clocks decide
+the trim bits with the half-LSB cell on, and a final slot of 40 clocks holds
+the final code with the half cell off, so done rises at clock 442 with vout
+already settled. The latch fires 270 to 370 ns after the clock edge that
+opens p1, so it judges vout as the SAR converter behind it samples it. In
+test mode the comparator decides 90 clocks after a code is loaded and every
+64 clocks after that.
+
 The blocks are listed in the following table. Each leaf block is one
 hand-written SPICE file in `circuit/`.
 
 | Cell | File | Function |
 |---|---|---|
-| opamp | circuit/opamp.spice | INT1 op amp, NMOS input pair, Miller cap_cmim with rppd nulling resistor |
-| opamp_trim | circuit/opamp_trim.spice | INT2 op amp with the 6-bit trim ladder and the half-LSB cell |
+| opamp | circuit/opamp.spice | INT1 op amp, NMOS input pair, class-A sink, Miller cap_cmim with rppd nulling resistor |
+| opamp_trim | circuit/opamp_trim.spice, layout/opamp_trim.tcl | INT2 op amp with the 6-bit M-2M trim ladder and the half-LSB cell; the drawn core |
 | tgate | circuit/tgate.spice | CMOS transmission gate |
-| clkgen | circuit/clkgen.spice | non-overlapping two-phase clock with early phases |
+| clkgen | circuit/clkgen.spice | non-overlapping two-phase clock with early phases, two or three gates per edge |
 | bias | circuit/bias.spice | bias lines from the 10 uA input |
-| preamp, strongarm | circuit/preamp.spice, circuit/strongarm.spice | auto-zeroed preamplifier and StrongARM latch |
+| preamp, strongarm | circuit/preamp.spice, circuit/strongarm.spice | auto-zeroed preamplifier, and StrongARM latch with its strobe delay |
 | dbuf | circuit/dbuf.spice | buffer from a logic output to switch gates |
 | biquad, comparator, circtrimfilter | circuit/biquad.spice, circuit/comparator.spice, circuit/circtrimfilter.spice | levels above the leaf cells |
 | cal_logic | logic/cal_logic.sv, circuit/cal_logic.spice | calibration and test mode, run in ngspice through d_cosim and Verilator |
 
+The drawn core is shown below (136 um by 166 um, 22626 um2, from
+`make layout-plot`). The input pair and the mirror load are placed ABBA, the
+two top bits of the ladder are common-centroid between dummies, and a P+ ring
+with tie stripes between the rows keeps every N+ area within 10.6 um of a
+substrate tie (`layout/rules.py`).
+
+![opamp_trim layout](doc/opamp_trim_layout.png)
+
 ## 2 Results
 
-The figures below come from `signoff run` in `.ci/run`, run in a clean clone of
-commit f9fbb85 on 2026-12-25 with the sign-off command's four corners (typ:
-tt 1.2 V 27 C; slow: ss 1.08 V 85 C; slow_cold: ss 1.08 V -20 C; fast: ff
-1.32 V -20 C). Every figure is from the schematic, with estimated wire loads;
-no block is drawn yet, so none is extracted, and no row of the model is built
-yet. The settling and overshoot rows of the output op amp are binding on the
-extracted core, which does not exist yet, so their figures here are the
-schematic's only. The last line of that run was SIGNOFF OPEN, not SIGNOFF
-PASS: the rows and parts in `signoff/pending` are still open, and only
-SIGNOFF PASS is signed off.
+The figures below come from the clean-clone CI run of commit 8a17d61
+(`.ci/run` with an empty HOME, started on 2026-12-25 at 23:25 UTC, alone on
+the machine's 8 cores), with the sign-off command's four corners (typ: tt
+1.2 V 27 C; slow: ss 1.08 V 85 C; slow_cold: ss 1.08 V -20 C; fast: ff
+1.32 V -20 C). The output op amp is the extracted drawn core in every
+simulation of the filter; every other block is a schematic with estimated
+wire loads. The Source column says which: "extracted core" for a bench of
+the output op amp alone, "whole circuit" for a transistor-level run of the
+filter (extracted core, other blocks schematic), "logic with model" and
+"model" for the SystemVerilog cal_logic run on the offset model, whose
+weights come from clocked transistor runs with the extracted core. No row
+of the model beyond the offset and the calibration is built yet, and the
+rows and parts listed in `signoff/pending` are open, so the verdict is not
+SIGNOFF PASS and nothing here is signed off.
 
 | Row | Limit | typ | slow | slow_cold | fast | Source |
 |---|---|---|---|---|---|---|
-| spread_in, p2/(p1 beta A0) | 2 to 4 | 2.63 | 2.83 | 2.81 | 2.45 | schematic |
-| q_in | 0.5 to 0.707 | 0.593 | 0.567 | 0.597 | 0.621 | schematic |
-| spread_out | 2 to 4 | 2.66 | 2.88 | 3.04 | 2.43 | schematic |
-| q_out | 0.5 to 0.707 | 0.580 | 0.553 | 0.555 | 0.612 | schematic |
-| settle_in (ns) | 350 | 210.6 | 267.9 | 214.4 | 167.1 | schematic |
-| overshoot_in (%) | 5 | 0.007 | 0.005 | 2.96 | 0.034 | schematic |
-| settle_out (ns) | 350 | 209.8 | 269.1 | 221.4 | 166.0 | schematic (extracted required) |
-| overshoot_out (%) | 5 | 0.023 | 0.010 | 1.43 | 0.153 | schematic (extracted required) |
-| gain_10k (dB), code 32 | -0.56 to 0.0367 | -0.293 | -0.299 | -0.301 | -0.286 | schematic, whole circuit |
-| trim_bracket | 1 | 1 | 1 | 0 (missed) | 1 | schematic, whole circuit |
-| power (uW) | 200 | 80.7 | | | | schematic, whole circuit |
-| typ_run_calibration (clocks) | 448 | 442.75 | | | | schematic with logic |
-| typ_run_offset (mV) | 2 | 0.36 | | | | schematic with logic |
-| typ_run_gain (dB) | -0.56 to 0.0367 | -0.293 | | | | schematic with logic |
-| logic_reset_unknowns | 0 | 0 | | | | Icarus |
+| spread_in, p2/(p1 beta A0) | 2 to 4 | 2.76 | 3.09 | 3.65 | 2.47 | schematic |
+| q_in | 0.5 to 0.707 | 0.605 | 0.567 | 0.521 | 0.646 | schematic |
+| spread_out | 2 to 4 | 2.53 | 2.79 | 3.29 | 2.29 | extracted core |
+| q_out | 0.5 to 0.707 | 0.617 | 0.583 | 0.532 | 0.655 | extracted core |
+| settle_in (ns) | 350 | 206.9 | 251.4 | 211.5 | 182.1 | schematic |
+| overshoot_in (%) | 5 | 0.33 | 0.15 | 0.30 | 0.25 | schematic |
+| settle_out (ns) | 350 | 262.3 | 269.9 | 233.8 | 225.6 | extracted core |
+| overshoot_out (%) | 5 | 0.21 | 0.09 | 0.08 | 0.61 | extracted core |
+| gain_10k (dB), code 32 | -0.56 to 0.0367 | -0.299 | -0.313 | -0.305 | -0.289 | whole circuit |
+| trim_bracket | 1 | 1 | 1 | 1 | 1 | whole circuit |
+| calibration_clocks | 448 | 442.75 | 442.75 | 442.75 | 442.75 | logic with model |
+| calibration_code_error (LSB) | 1 | 0 | 0 | 0 | 0 | logic with model |
+| offset_calibrated (mV), worst of 20 seeds | 2 | 0.636 | 0.723 | 0.689 | 0.692 | model |
+| offset_untrimmed (mV), worst of 20 seeds | printed | 7.17 | 8.16 | 6.13 | 7.40 | model |
+| typ_run_calibration (clocks) | 448 | 442.75 | | | | whole circuit with logic |
+| typ_run_offset (mV) | 2 | 0.0515 | | | | whole circuit with logic |
+| typ_run_gain (dB) | -0.56 to 0.0367 | -0.299 | | | | whole circuit with logic |
+| power (uW) | 200 | 104.2 | | | | whole circuit |
 
-The whole job at typical (typ_run, same run) is shown below: the search
-settles on code 36, done rises 442.75 clocks after reset release, and the
-10 kHz tone passes inverted at -0.29 dB.
-
-![typ_run](doc/typ_run.png)
+typ_run_offset was measured at 0.0515 mV but failed in that run: signoff
+took a figure 40 times below its limit for one printed without its unit's
+prefix. It is printed in mV, and commit ab9b370 lists it as printed; no
+circuit changed. The clean-clone CI run of ab9b370 (started on 2026-12-26
+at 01:17 UTC, alone on the machine) gave the same figures in every row,
+typ_run_offset 0.0515 mV now met, and passed: SIGNOFF OPEN for the filter,
+all that failed being on the pending list, and SIGNOFF PASS for the drawn
+core. It took 124 minutes (make check 7433 s, the filter's rows 7199 s,
+its faults 184 s); its typ_run took 4459 s and its offset runs 172 to
+829 s each of wall time, slower than the same decks in the run of 8a17d61. The same typ_run ended on code 28, the model's code at
+typical, printed vout 0.047 mV from vref at the first p1 after done, and
+printed both bias lines (the op amps' sink gates) at 285.63 mV after power-up
+and after 500 us of clocking.
 
 The gain bench also prints the whole circuit's DC output at code 32 beside
-the offset model (DR3). It was -4.82 mV against the model's -4.83 mV at typ
-(0.01 LSB apart), -7.60 mV against -7.38 mV at slow (-0.17 LSB) and
--2.67 mV against -2.70 mV at fast (0.04 LSB). At slow_cold it was +0.86 mV
-against -4.64 mV (4.8 LSB), which is why the bracket missed there (see
-`doc/design_notes.rst`, section 6). At fast, the gain and trim_flip runs
-reached their operating point only at the second attempt, with trtol at 7.
+the offset model. Their difference was 0.021 LSB at typ, -0.057 at slow,
+-0.081 at slow_cold and 0.008 at fast, inside the 0.25 LSB that the bracket
+margin needs. In trim_flip the model's code was 28, 28, 29 and 27 at the four
+corners. Over the 20 seeds the final codes ran from 24 to 32, so no seed
+reached a range end; the logic's final code differed from the code of least
+model offset by one code in 6 of the 80 seeds. The worst ladder DNL was
+0.20, 0.26, 0.41 and 0.31 LSB at typ, slow, slow_cold and fast (see
+`signoff/pending`).
 
-The whole circuit simulated at 14.5 us of circuit time per CPU minute at
-typical (typ_run: 771 us in 3187 s on one core), against the 40 us per CPU
-minute that the plan assumed. In that CI, with up to eight runs at once on
-eight cores, typ_run took 53 min and started only after about 20 min in the
-queue behind the gain runs (23 to 25 min each, whole circuit and model) and
-the trim_flip runs (16 to 24 min each), and `make check` took 4176 s
-(70 min) in all.
+That CI run took 110 minutes. The sign-off of the filter's configuration
+took 6437 s for its rows and 143 s for its two planted faults. The deck
+benches print no CPU time, so the table below gives each bench's wall time
+from its files' times, with nine jobs on eight cores; the offset bench's own
+CPU figure (`cpu_s`) summed to 14672 s over its 80 seeds, 138 to 623 s a
+seed.
 
-Figures of the leaf blocks' own benches (`make blocks`) are in
-`runs/block_benches.csv`, with the date of their run.
+| Bench | Runs | Wall time a run (s) | Sum (min) | Started after (min) |
+|---|---|---|---|---|
+| offset | 80 | 153 to 703 | 275.8 | 0 |
+| trim_flip | 4 | 1254 to 1420 | 89.7 | 0 |
+| calibration | 4 | 164 to 313 | 13.6 | 0 |
+| gain | 4 | 1534 to 1670 | 108.0 | 42.1 |
+| typ_run | 1 | 3899 | 65.0 | 42.3 |
+| power | 1 | 90 | 1.5 | 42.3 |
+| settle_out | 4 | 19 to 21 | 1.3 | 41.3 |
+| settle_in | 4 | 4 to 5 | 0.3 | 41.9 |
+| stab_in, stab_out | 8 | 1 to 2 | 0.2 | 42.1 |
+
+typ_run starts only after the offset runs, which come first in the row
+order of the locked limits, so it ends the sign-off at 107 minutes.
+
+The extracted core runs in its own configuration, `signoff/opamp_trim.toml`,
+which holds it to zero DRC errors, an LVS match and the settle_out and
+overshoot_out rows at the four corners. Its area is 22626 um2.
+
+The records outside CI are these. `make crossings`, run on 2026-12-25 at
+20:42 UTC on the work tree of commit 2b10f66, ran the shortest bench
+of each block at four crossing corners (ss at -20 C with typical passives,
+ff at 85 C and 1.08 V, ss with bcs passives, ff with wcs passives): every
+row held and every bench gave its figures (`runs/crossings.csv`). `make
+superposition`, run at 21:36 UTC on the work tree of 9f96c38, found the 64 codes within 0.07 LSB of the leg weights at
+every corner (`runs/superposition.csv`). `make rail_start` on commit
+a05d45c (2026-12-25, 22:49 UTC) ran the whole calibration at typical from
+V1 at vdd and vout at ground, with the extracted core: done came at clock
+442.75 on code 28, the model's code at typical, with vout 0.053 mV from
+vref when settled and 0.048 mV at the first p1 after done
+(`runs/rail_start.csv`).
+
+`make speed` on commit a05d45c (2026-12-25, 22:50 UTC, with the drawn
+core extracted) ran the whole circuit at 11.87 us of circuit time per CPU
+minute at typical: 202.2 CPU s for the 40 us test-mode run, 607.7 accepted
+and rejected timepoints and 2694 Newton iterations per clock, 89.4 % of the
+points within 40 ns of a clock edge. That is short of the 40 us that the
+plan aims at, so the whole-circuit benches set the length of CI (see
+`signoff/pending`).
 
 ## 3 Tools
 
@@ -121,19 +194,24 @@ Debian and Python packages and checks that the rest are present.
 |---|---|
 | `signoff` | the project's sign-off command; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` | every simulation |
+| Magic and KLayout | the drawn core, its GDS and its picture |
 | Verilator and ngspice's `vlnggen` script | the logic inside ngspice (d_cosim) |
-| Icarus Verilog | the reset test of the logic |
-| Python 3.11 with numpy, scipy, matplotlib and pytest | command benches, measurement code, model and tests |
+| Icarus Verilog | the reset test of the logic, and the logic on the model's decisions |
+| Python 3.11 with numpy, scipy, matplotlib, pytest and klayout | command benches, measurement code, model, rule script and tests |
 
 ## 4 Use
 
-The two set-up commands are these.
+The set-up commands are these.
 
 | Command | What it does |
 |---|---|
 | `make typ` | the whole filter with its logic at typical: power-up, full calibration, then a 10 kHz tone; prints the calibration clocks, final code, output offset and gain |
-| `make check` | the test command: builds the logic, runs pytest, then `signoff run` on each configuration in `signoff/` |
+| `make check` | the test command: builds the logic and the drawn core, runs the rule script and pytest, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws opamp_trim in Magic into `build/layout/opamp_trim.gds`; `make layout-rules` measures LU.b and the wide-line spacing rules on it |
+| `make speed` | a 40 us test-mode run of the whole circuit at typical; prints circuit time per CPU minute and timepoints per clock |
+| `make blocks` | the design benches of the leaf blocks at their corners, into `runs/block_benches.csv` |
+| `make crossings` | the shortest bench of each block at the crossings of the ranges, into `runs/crossings.csv` |
+| `make rail_start` | the whole calibration at typical with V1 at vdd and vout at ground, into `runs/rail_start.csv` |
+| `make superposition` | the 64 trim codes against the leg weights at the four corners, into `runs/superposition.csv` |
 
-`make blocks` runs the design benches of the leaf blocks at their corners and
-records their figures in `runs/block_benches.csv`. `make -C logic test` runs
-the Icarus reset test alone.
+`make -C logic test` runs the Icarus reset test alone.
