@@ -236,27 +236,28 @@ a deck and log of its own; any other failure still stops the bench.
 brace expression in a .control line, so ``tran 5n {tstop}`` stopped with an
 invalid TSTOP. The command benches write the number into the deck.
 
-**Simulator options against vout.** Each change of options was held to
-vout at the end of p1 within 20 uV of the reference (gear, reltol 1e-4,
-trtol 1) over the 40 us test-mode run (make speed with --compare). method=trap
-moved vout by 6.6 uV at typical and 4.4 uV at slow_cold but by 35.6 uV at
-fast, so it is not used. trtol 3 moved vout by 27 to 28 uV at typical with
-either method and stopped trap at slow_cold with 'timestep too small'.
-reltol 1e-3 with trap gave 1.84 times fewer iterations but moved vout by
-123 uV at typical and stopped at slow_cold. The configuration keeps gear
-with reltol 1e-4. With the schematic core the whole circuit ran at 15 to
-25 us of circuit time per CPU minute on this machine; with the extracted
-core, make speed on commit a05d45c gave 11.87 us per CPU minute at the same
-2694 iterations per clock, so each iteration costs more. CPU time of one deck varied by up to 1.5
-times between runs while other jobs shared the machine, so iterations per
-clock are the repeatable figure.
+**Simulator options against vout.** Each change of options was held to vout
+at the end of p1 within 20 uV of the reference (gear, reltol 1e-4, trtol 1)
+over the 40 us test-mode run (make speed with --compare). method=trap moved
+vout by 6.6 uV at typical and 4.4 uV at slow_cold but by 35.6 uV at fast, so
+it is not used. trtol 3 moved vout by 27 to 28 uV at typical with either
+method and stopped trap at slow_cold with 'timestep too small'. reltol 1e-3
+with trap gave 1.84 times fewer iterations but moved vout by 123 uV at
+typical and stopped at slow_cold. The configuration keeps gear with reltol
+1e-4. With the schematic core the whole circuit ran at 15 to 25 us of
+circuit time per CPU minute on this machine; with the extracted core, the
+command of make speed on commit fafe262 gave 14.50 us per CPU minute (on
+2026-12-26, one other simulation running) at the same 2694 iterations per
+clock, so each iteration costs more. CPU time of one deck varied by up to
+1.5 times between runs while other jobs shared the machine, so iterations
+per clock are the repeatable figure.
 
-**Offset after calibration read as a missing prefix.** In the clean-clone
-CI run of commit 8a17d61 the whole circuit's offset after calibration at
-typical was 0.0515 mV, and signoff failed typ_run_offset because a figure
-40 times below its 2 mV limit seemed to lack its unit's prefix. The post
-script prints it in mV (abs(offset) * 1e3), so the typ_run bench now lists
-offset_mv as printed.
+**Offset after calibration read as a missing prefix.** In a clean-clone CI
+run on 2026-12-25 at 23:25 UTC, made before this setting, the whole
+circuit's offset after calibration at typical was 0.0515 mV, and signoff
+failed typ_run_offset because a figure 40 times below its 2 mV limit seemed
+to lack its unit's prefix. The post script prints it in mV (abs(offset) *
+1e3), so the typ_run bench now lists offset_mv as printed.
 
 **Repeated times in a record.** The gain run at slow_cold wrote two rows
 at 219 us with the same time, and the record reader refused it as time that
@@ -291,15 +292,26 @@ first full sign-off run of this design the worst DNL was 0.20 LSB at typ,
 0.26 at slow, 0.41 at slow_cold and 0.31 at fast (attempt 1, the first cut:
 0.98 LSB at slow_cold). The calibrated offset still stays under 0.73 mV at
 every corner and seed, so the offset row holds, but the budget of the plan
-is not met. A third attempt would grow the units again or make the two top
-bits unary in a common-centroid array.
+is not met. The clean-clone CI run of commit fafe262 gave the same figures.
+The sweep of all 64 codes at the nominal seed (make superposition on
+fafe262, 2026-12-26) shows where the error comes from: the step at the MSB,
+from code 31 to 32, is -0.22 LSB at slow_cold, -0.10 at slow and +0.15 at
+fast, and under 0.05 at typ. The rungs' 2.2 % leaves the MSB step near zero
+at typical, but this part of the error moves with the corner by 0.37 LSB,
+more than a change of rung width can centre inside 0.25 LSB once the
+mismatch of the seeds (0.2 LSB worst at typ, where the MSB step is near
+zero) is added. A third attempt is not made yet; it has to cut the corner
+dependence of the division, which the ladder's comments put on the DIBL of
+the saturated top unit of each leg, as well as grow the units or make the
+two top bits unary in a common-centroid array, and it needs the core drawn
+again.
 
-**Offset bench over its CPU budget.** One seed took 84 to 174 CPU seconds
-in the first runs, against the plan's one minute, because the 39-clock trim
-run spends about 3 s a clock in the clock-edge bursts. The bench prints its
-CPU time per seed; with the extracted core, the clean-clone CI run of
-commit 8a17d61 printed 138 to 623 CPU s a seed, 14672 s over the 80 seeds,
-still over the budget (``ci_time`` in ``signoff/pending``).
+**Offset bench over its CPU budget.** One seed took 84 to 174 CPU seconds in
+the first runs, against the plan's one minute, because the 39-clock trim run
+spends about 3 s a clock in the clock-edge bursts. The bench prints its CPU
+time per seed; with the extracted core, the clean-clone CI run of commit
+fafe262 printed 120 to 544 CPU s a seed, 12320 s over the 80 seeds, still
+over the budget (``ci_time`` in ``signoff/pending``).
 
 **Bracket at slow_cold (attempt 2, met).** The first circuit read +5.0 mV at
 code 35 and +7.4 mV at code 37 at slow_cold, both above vref, because the

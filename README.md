@@ -78,9 +78,9 @@ substrate tie (`layout/rules.py`).
 
 ## 2 Results
 
-The figures below come from the clean-clone CI run of commit 8a17d61
-(`.ci/run` with an empty HOME, started on 2026-12-25 at 23:25 UTC, alone on
-the machine's 8 cores), with the sign-off command's four corners (typ: tt
+The figures below come from the clean-clone CI run of commit fafe262
+(`.ci/run` with an empty HOME, started on 2026-12-26 at 05:24 UTC on the
+machine's 8 cores), with the sign-off command's four corners (typ: tt
 1.2 V 27 C; slow: ss 1.08 V 85 C; slow_cold: ss 1.08 V -20 C; fast: ff
 1.32 V -20 C). The output op amp is the extracted drawn core in every
 simulation of the filter; every other block is a schematic with estimated
@@ -114,19 +114,13 @@ SIGNOFF PASS and nothing here is signed off.
 | typ_run_gain (dB) | -0.56 to 0.0367 | -0.299 | | | | whole circuit with logic |
 | power (uW) | 200 | 104.2 | | | | whole circuit |
 
-typ_run_offset was measured at 0.0515 mV but failed in that run: signoff
-took a figure 40 times below its limit for one printed without its unit's
-prefix. It is printed in mV, and commit ab9b370 lists it as printed; no
-circuit changed. The clean-clone CI run of ab9b370 (started on 2026-12-26
-at 01:17 UTC, alone on the machine) gave the same figures in every row,
-typ_run_offset 0.0515 mV now met, and passed: SIGNOFF OPEN for the filter,
-all that failed being on the pending list, and SIGNOFF PASS for the drawn
-core. It took 124 minutes (make check 7433 s, the filter's rows 7199 s,
-its faults 184 s); its typ_run took 4459 s and its offset runs 172 to
-829 s each of wall time, slower than the same decks in the run of 8a17d61. The same typ_run ended on code 28, the model's code at
-typical, printed vout 0.047 mV from vref at the first p1 after done, and
-printed both bias lines (the op amps' sink gates) at 285.63 mV after power-up
-and after 500 us of clocking.
+That run passed: SIGNOFF OPEN for the filter, where every row that failed
+is on the pending list (model_gain_agreement, noise, logic_bench and the
+three flow rows), and SIGNOFF PASS for the drawn core. typ_run ended on
+code 28, the model's code at typical, printed vout 0.047 mV from vref at
+the first p1 after done beside the settled 0.0515 mV, and printed both bias
+lines (the op amps' sink gates) at 285.63 mV after power-up and after
+500 us of clocking.
 
 The gain bench also prints the whole circuit's DC output at code 32 beside
 the offset model. Their difference was 0.021 LSB at typ, -0.057 at slow,
@@ -138,52 +132,60 @@ model offset by one code in 6 of the 80 seeds. The worst ladder DNL was
 0.20, 0.26, 0.41 and 0.31 LSB at typ, slow, slow_cold and fast (see
 `signoff/pending`).
 
-That CI run took 110 minutes. The sign-off of the filter's configuration
-took 6437 s for its rows and 143 s for its two planted faults. The deck
-benches print no CPU time, so the table below gives each bench's wall time
-from its files' times, with nine jobs on eight cores; the offset bench's own
-CPU figure (`cpu_s`) summed to 14672 s over its 80 seeds, 138 to 623 s a
-seed.
+That CI run took 90.6 minutes of wall time and 434.5 minutes of user CPU
+time. The sign-off of the filter's configuration took 5275 s for its rows
+and 120 s for its two planted faults; the drawn core's configuration took
+16 s for its rows, 5 s for DRC and 1 s for LVS. From minute 41 on, the
+record runs below shared the machine with it, with at most seven
+simulations running at once in all. The deck benches print no CPU time, so
+the table below gives each bench's wall time from its files' times, with
+nine jobs on eight cores; the offset bench's own CPU figure (`cpu_s`)
+summed to 12320 s over its 80 seeds, 120 to 544 s a seed.
 
 | Bench | Runs | Wall time a run (s) | Sum (min) | Started after (min) |
 |---|---|---|---|---|
-| offset | 80 | 153 to 703 | 275.8 | 0 |
-| trim_flip | 4 | 1254 to 1420 | 89.7 | 0 |
-| calibration | 4 | 164 to 313 | 13.6 | 0 |
-| gain | 4 | 1534 to 1670 | 108.0 | 42.1 |
-| typ_run | 1 | 3899 | 65.0 | 42.3 |
-| power | 1 | 90 | 1.5 | 42.3 |
-| settle_out | 4 | 19 to 21 | 1.3 | 41.3 |
-| settle_in | 4 | 4 to 5 | 0.3 | 41.9 |
-| stab_in, stab_out | 8 | 1 to 2 | 0.2 | 42.1 |
+| offset | 80 | 135 to 611 | 231.5 | 0 |
+| trim_flip | 4 | 1002 to 1129 | 71.7 | 0 |
+| calibration | 4 | 123 to 256 | 10.8 | 0 |
+| gain | 4 | 1288 to 1420 | 91.1 | 34.9 |
+| typ_run | 1 | 3181 | 53.0 | 34.9 |
+| power | 1 | 88 | 1.5 | 34.9 |
+| settle_out | 4 | 16 to 17 | 1.1 | 34.0 |
+| settle_in | 4 | 4 | 0.3 | 34.7 |
+| stab_in, stab_out | 8 | 1 | 0.1 | 34.8 |
 
 typ_run starts only after the offset runs, which come first in the row
-order of the locked limits, so it ends the sign-off at 107 minutes.
+order of the locked limits, so it ends the sign-off at 88 minutes.
 
 The extracted core runs in its own configuration, `signoff/opamp_trim.toml`,
 which holds it to zero DRC errors, an LVS match and the settle_out and
 overshoot_out rows at the four corners. Its area is 22626 um2.
 
-The records outside CI are these. `make crossings`, run on 2026-12-25 at
-20:42 UTC on the work tree of commit 2b10f66, ran the shortest bench
-of each block at four crossing corners (ss at -20 C with typical passives,
-ff at 85 C and 1.08 V, ss with bcs passives, ff with wcs passives): every
-row held and every bench gave its figures (`runs/crossings.csv`). `make
-superposition`, run at 21:36 UTC on the work tree of 9f96c38, found the 64 codes within 0.07 LSB of the leg weights at
-every corner (`runs/superposition.csv`). `make rail_start` on commit
-a05d45c (2026-12-25, 22:49 UTC) ran the whole calibration at typical from
-V1 at vdd and vout at ground, with the extracted core: done came at clock
-442.75 on code 28, the model's code at typical, with vout 0.053 mV from
-vref when settled and 0.048 mV at the first p1 after done
-(`runs/rail_start.csv`).
+The records outside CI were run on commit fafe262 on 2026-12-26, all but the
+last started while the CI run above went on. `make rail_start`, started at
+06:06 UTC, ran the whole calibration at typical from V1 at vdd and vout at
+ground, with the extracted core: done came at clock 442.75 on code 28, the
+model's code at typical, with vout 0.053 mV from vref when settled and 0.048
+mV at the first p1 after done (`runs/rail_start.csv`, 31 minutes). `make
+crossings`, at 06:26 UTC, ran the shortest bench of each block at four
+crossing corners (ss at -20 C with typical passives, ff at 85 C and 1.08 V,
+ss with bcs passives, ff with wcs passives): all 40 benches gave their
+figures and every row held (`runs/crossings.csv`). `make superposition`, at
+06:26 UTC, found the 64 codes within 0.07 LSB of the leg weights at every
+corner (`runs/superposition.csv`, 39 minutes). These two were started
+together, so both drew the core at once; the GDS left afterwards was
+compared with a fresh drawing by an XOR of every layer and was the same. The
+command of `make blocks` (`python3 -m benches.record`), at 06:37 UTC, ran
+the design benches of the leaf blocks at their corners: all 22 benches gave
+their figures (`runs/block_benches.csv`).
 
-`make speed` on commit a05d45c (2026-12-25, 22:50 UTC, with the drawn
-core extracted) ran the whole circuit at 11.87 us of circuit time per CPU
-minute at typical: 202.2 CPU s for the 40 us test-mode run, 607.7 accepted
-and rejected timepoints and 2694 Newton iterations per clock, 89.4 % of the
-points within 40 ns of a clock edge. That is short of the 40 us that the
-plan aims at, so the whole-circuit benches set the length of CI (see
-`signoff/pending`).
+The command of `make speed` (`python3 -m benches.speed`), at 06:58 UTC with
+one other simulation running, ran the whole circuit at 14.50 us of circuit
+time per CPU minute at typical: 165.5 CPU s for the 40 us test-mode run,
+607.7 accepted and rejected timepoints and 2694 Newton iterations per
+clock, 89.4 % of the points within 40 ns of a clock edge. That is short of
+the 40 us that the plan aims at, so the whole-circuit benches set the length
+of CI (see `signoff/pending`).
 
 ## 3 Tools
 
@@ -213,5 +215,9 @@ The set-up commands are these.
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, into `runs/crossings.csv` |
 | `make rail_start` | the whole calibration at typical with V1 at vdd and vout at ground, into `runs/rail_start.csv` |
 | `make superposition` | the 64 trim codes against the leg weights at the four corners, into `runs/superposition.csv` |
+
+Every target that simulates the core draws it again into the same GDS
+first, so run one such target at a time; two at once draw over each other's
+file.
 
 `make -C logic test` runs the Icarus reset test alone.
