@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout layout-rules layout-plot typ speed blocks crossings rail_start superposition test check clean
+.PHONY: all logic layout layout-rules layout-plot typ speed blocks crossings rail_start superposition ladder_dc test check clean
 
 all: logic
 
@@ -40,6 +40,17 @@ rail_start: logic layout
 # Trim weights against a sweep of all 64 codes at each corner
 superposition: logic layout
 	$(PYTHON) -m benches.superposition --config benches/records.toml
+
+# Trim ladder DNL from its DC leg currents, schematic, at the four corners
+# over 20 seeds; the record is written whether or not the rows are met
+ladder_dc:
+	mkdir -p build runs
+	$(SIGNOFF) sim benches/records.toml ladder_dc -j $(JOBS) --out build/ladder_dc \
+	    > build/ladder_dc.log 2>&1; rc=$$?; \
+	{ echo "# written by make ladder_dc on $$(date -u '+%Y-%m-%d %H:%M UTC') from build/ladder_dc/spec/values.csv; signoff sim exit $$rc"; \
+	  grep '^row ' build/ladder_dc.log | sed 's/^/# /'; \
+	  cat build/ladder_dc/spec/values.csv; } > runs/ladder_dc.csv; \
+	grep '^row ' build/ladder_dc.log; exit $$rc
 
 test:
 	$(PYTHON) -m pytest -q tests

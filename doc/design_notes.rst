@@ -300,11 +300,45 @@ fast, and under 0.05 at typ. The rungs' 2.2 % leaves the MSB step near zero
 at typical, but this part of the error moves with the corner by 0.37 LSB,
 more than a change of rung width can centre inside 0.25 LSB once the
 mismatch of the seeds (0.2 LSB worst at typ, where the MSB step is near
-zero) is added. A third attempt is not made yet; it has to cut the corner
-dependence of the division, which the ladder's comments put on the DIBL of
-the saturated top unit of each leg, as well as grow the units or make the
-two top bits unary in a common-centroid array, and it needs the core drawn
-again.
+zero) is added. A third attempt has to cut the corner dependence of the
+division as well as the mismatch, and it needs the core drawn again (below).
+
+**Ladder DNL, attempt 3 (studied on the schematic ladder, not in the circuit
+yet).** The ladder DC bench (make ladder_dc) reads the leg currents through
+0 V sources at the op amp's operating point, in seconds a run where a
+clocked trim run takes minutes, and it leaves out the first stage. On the
+circuit as it stands it gave MSB steps of +0.01, -0.10, -0.18 and +0.14 LSB
+at typ, slow, slow_cold and fast at the nominal seed, close to the clocked
+sweep's, and a worst DNL over 20 seeds of 0.27, 0.25, 0.38 and 0.46 LSB
+(runs/ladder_dc.csv, 2026-12-26 07:16 UTC), somewhat above the offset
+bench's, whose seeds draw the mismatch of other devices.
+
+A study script on copies of the ladder, not kept, held every leg top at one
+ideal voltage, with the rungs as wide as the legs. The MSB step error then
+grew with that voltage, from 0.004 to 0.026 LSB over the corners at 0.10 V
+to 0.48 to 0.78 LSB at 0.45 V, and moved more with the corner the higher the
+tops sat. In the circuit the tops sit at 0.26 to 0.40 V, and the MSB leg's
+top sits 29 to 52 mV above the LSB leg's, because the narrow cascodes of the
+small legs run at another current density. The 2.2 % of rung width cancels
+the error at typical only.
+
+The candidate, run on the ladder DC bench with LADDER_NETLIST set to a copy
+of circuit/opamp_trim.spice changed as follows: each leg cascode built from
+one unit of 0.3u by 32u repeated 32, 16, 8, 4, 2, 1 and 1 times (ng), so
+that every leg top sits within 2 mV of the others; the cascode gates on a
+new port cg, tied to the bias block's input node (two gate-source voltages)
+in place of vref, which puts the tops at 0.21 to 0.26 V; rungs as wide as
+the legs; ladder units of 22.6u by 29.6u, four times the area. It gave a
+worst DNL of 0.02 to 0.04 LSB at the nominal seed and 0.13, 0.13, 0.10 and
+0.17 LSB over 20 seeds at typ, slow, slow_cold and fast (2026-12-26 07:16
+UTC).
+
+Still open in that candidate: its LSB leg carries 51 to 52 nA at typ and
+slow against 38 nA now, so the LSB is 38 % larger; narrowing the units to
+16.3u to restore it moved the worst DNL at the nominal seed to 0.13 LSB at
+fast and the worst seed to 0.31 LSB, so the LSB has to be set another way.
+The core is not drawn with it, and the offset bench, the row's own bench,
+has not run it, so the row stays open at the circuit's 0.41 LSB.
 
 **Offset bench over its CPU budget.** One seed took 84 to 174 CPU seconds in
 the first runs, against the plan's one minute, because the 39-clock trim run

@@ -179,6 +179,12 @@ command of `make blocks` (`python3 -m benches.record`), at 06:37 UTC, ran
 the design benches of the leaf blocks at their corners: all 22 benches gave
 their figures (`runs/block_benches.csv`).
 
+`make ladder_dc`, at 07:16 UTC on the tree of the commit that adds it (the
+circuit of fafe262), read the DC leg currents of the trim ladder (schematic)
+at the four corners: a worst DNL of 0.04 to 0.18 LSB at the nominal seed and
+0.25 to 0.46 LSB over 20 seeds (`runs/ladder_dc.csv`; see `signoff/pending`
+and the design notes on the ladder).
+
 The command of `make speed` (`python3 -m benches.speed`), at 06:58 UTC with
 one other simulation running, ran the whole circuit at 14.50 us of circuit
 time per CPU minute at typical: 165.5 CPU s for the 40 us test-mode run,
@@ -215,6 +221,7 @@ The set-up commands are these.
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, into `runs/crossings.csv` |
 | `make rail_start` | the whole calibration at typical with V1 at vdd and vout at ground, into `runs/rail_start.csv` |
 | `make superposition` | the 64 trim codes against the leg weights at the four corners, into `runs/superposition.csv` |
+| `make ladder_dc` | the trim ladder's DNL from its DC leg currents at the four corners, nominal and over 20 seeds, into `runs/ladder_dc.csv` |
 
 Every target that simulates the core draws it again into the same GDS
 first, so run one such target at a time; two at once draw over each other's
