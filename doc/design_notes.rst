@@ -322,23 +322,26 @@ top sits 29 to 52 mV above the LSB leg's, because the narrow cascodes of the
 small legs run at another current density. The 2.2 % of rung width cancels
 the error at typical only.
 
-The candidate, run on the ladder DC bench with LADDER_NETLIST set to a copy
-of circuit/opamp_trim.spice changed as follows: each leg cascode built from
-one unit of 0.3u by 32u repeated 32, 16, 8, 4, 2, 1 and 1 times (ng), so
-that every leg top sits within 2 mV of the others; the cascode gates on a
+The candidate was run on the ladder DC bench with LADDER_NETLIST set to a
+copy of circuit/opamp_trim.spice with these changes: each leg cascode built
+from one unit of 0.3u by 48u repeated 32, 16, 8, 4, 2, 1 and 1 times (ng),
+so that every leg top sits within 2 mV of the others; the cascode gates on a
 new port cg, tied to the bias block's input node (two gate-source voltages)
-in place of vref, which puts the tops at 0.21 to 0.26 V; rungs as wide as
-the legs; ladder units of 22.6u by 29.6u, four times the area. It gave a
-worst DNL of 0.02 to 0.04 LSB at the nominal seed and 0.13, 0.13, 0.10 and
-0.17 LSB over 20 seeds at typ, slow, slow_cold and fast (2026-12-26 07:16
-UTC).
+in place of vref, which puts the tops at 0.21 to 0.26 V over the corners;
+rungs as wide as the legs; ladder units of 19.3u by 34.6u (668 um2, four
+times the area), whose W/L keeps the LSB leg at 37.2 nA at typ against 37.6
+nA now. It gave a worst DNL of 0.03 to 0.04 LSB at the nominal seed and
+0.13, 0.13, 0.11 and 0.17 LSB over 20 seeds at typ, slow, slow_cold and fast
+(2026-12-26 07:22 UTC). On the way, cascode units of 0.3u by 32u with ladder
+units of 22.6u by 29.6u gave 0.10 to 0.17 LSB over the seeds but a 38 %
+larger LSB, and the same cascodes with units of 16.3u by 29.6u gave 0.31 LSB
+at fast.
 
-Still open in that candidate: its LSB leg carries 51 to 52 nA at typ and
-slow against 38 nA now, so the LSB is 38 % larger; narrowing the units to
-16.3u to restore it moved the worst DNL at the nominal seed to 0.13 LSB at
-fast and the worst seed to 0.31 LSB, so the LSB has to be set another way.
-The core is not drawn with it, and the offset bench, the row's own bench,
-has not run it, so the row stays open at the circuit's 0.41 LSB.
+Still open: the core is not drawn with the candidate (its ladder grows by
+about 10000 um2), opamp_trim and every deck that places it need the port cg,
+and the offset bench, the row's own bench, has not run it; the first stage
+and the steering, which the DC bench leaves out, are only in the clocked
+runs. The row stays open at the circuit's 0.41 LSB.
 
 **Offset bench over its CPU budget.** One seed took 84 to 174 CPU seconds in
 the first runs, against the plan's one minute, because the 39-clock trim run
