@@ -114,13 +114,16 @@ SIGNOFF PASS and nothing here is signed off.
 | typ_run_gain (dB) | -0.56 to 0.0367 | -0.299 | | | | whole circuit with logic |
 | power (uW) | 200 | 104.2 | | | | whole circuit |
 
-That run passed: SIGNOFF OPEN for the filter, where every row that failed
-is on the pending list (model_gain_agreement, noise, logic_bench and the
-three flow rows), and SIGNOFF PASS for the drawn core. typ_run ended on
-code 28, the model's code at typical, printed vout 0.047 mV from vref at
-the first p1 after done beside the settled 0.0515 mV, and printed both bias
-lines (the op amps' sink gates) at 285.63 mV after power-up and after
-500 us of clocking.
+That run passed: SIGNOFF OPEN for the filter, where every row that failed is
+on the pending list (model_gain_agreement, noise, logic_bench and the three
+flow rows), and SIGNOFF PASS for the drawn core. typ_run ended on code 28,
+the model's code at typical, printed vout 0.047 mV from vref at the first p1
+after done beside the settled 0.0515 mV, and printed both bias lines (the op
+amps' sink gates) at 285.63 mV after power-up and after 500 us of clocking.
+A second clean-clone CI run, of commit 5170905 (the same circuits and
+benches with the ladder DC bench added, started on 2026-12-26 at 07:17 UTC),
+passed with the same verdicts and the same value in every row of the
+filter's table, in 91.2 minutes.
 
 The gain bench also prints the whole circuit's DC output at code 32 beside
 the offset model. Their difference was 0.021 LSB at typ, -0.057 at slow,
