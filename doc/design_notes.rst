@@ -265,6 +265,15 @@ does not increase. ngspice writes such rows at breakpoints and at events of
 the logic. The reader now keeps the last row of a repeated time and still
 refuses time that runs backwards.
 
+**Two record targets drawing the core at once.** make crossings and make
+superposition, started together on 2026-12-26, each drew opamp_trim into
+build/layout/opamp_trim.gds first, because the layout target runs every
+time; Magic could not remove the other run's backup file. An XOR of every
+layer against a fresh drawing found the GDS left afterwards the same, and
+both records matched the earlier ones to every digit. The fix is the
+README's rule of one such target at a time; the ladder DC bench needs no
+drawing and does not depend on the layout target.
+
 6 Offset model and calibration
 ------------------------------
 
