@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout layout-rules layout-plot typ speed blocks crossings rail_start superposition ladder_dc test check clean
+.PHONY: all logic layout layout-rules layout-plot typ speed blocks crossings rail_start superposition ladder_dc flow datasheet-plots test check clean
 
 all: logic
 
@@ -51,6 +51,16 @@ ladder_dc:
 	  grep '^row ' build/ladder_dc.log | sed 's/^/# /'; \
 	  cat build/ladder_dc/spec/values.csv; } > runs/ladder_dc.csv; \
 	grep '^row ' build/ladder_dc.log; exit $$rc
+
+# cal_logic through the stock OpenROAD flow, with a picture of the result
+flow:
+	flow/run.sh
+	flow/routed_png.sh
+
+# Main curves of the datasheet from a signoff run of both configurations
+SIGNOFF_BUILD ?= build/signoff
+datasheet-plots:
+	$(PYTHON) -m benches.plot_datasheet $(SIGNOFF_BUILD) doc
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -6,9 +6,11 @@ import math
 
 import numpy as np
 
+from benches.integrators import INT1, INT2, measure, print_measured
 from benches.offset_parts import offset_model
 from benches.whole import PERIOD, RELEASE, held, whole_run
 from circtrimfilter.measure import tone_fit
+from circtrimfilter.model import capacitors, gain_real_db
 from circtrimfilter.spice import condition, corner_from_environment
 
 AMPLITUDE = 0.1           # 0.2 Vpp, well inside the linear range
@@ -20,6 +22,12 @@ def main():
     corner = corner_from_environment()
     ftone = condition("ftone")
     code = int(condition("code"))
+
+    # Model from the op amps in their integrators at this corner
+    caps = capacitors()
+    int1 = measure(corner, INT1, caps, transfer=False)
+    int2 = measure(corner, INT2, caps, transfer=False)
+    model_db = float(gain_real_db(ftone, caps, int1.integrator, int2.integrator))
 
     # Whole circuit in test mode at the code
     start_clock = math.ceil((RELEASE + SETTLE) / PERIOD)
@@ -43,6 +51,10 @@ def main():
     lsb = model.step_per_code()
 
     print(f"gain_db = {gain_db:.5f}")
+    print(f"model_gain_db = {model_db:.5f}")
+    print(f"model_error_db = {abs(model_db - gain_db):.5f}")
+    print_measured("int1", int1)
+    print_measured("int2", int2)
     print(f"dc_output_mv = {dc_output * 1e3:.4f}")
     print(f"model_offset_mv = {model_offset * 1e3:.4f}")
     print(f"model_lsb_mv = {lsb * 1e3:.4f}")

@@ -384,7 +384,45 @@ pole spread at fast at 2.13 and Q at 0.684. The Miller capacitor was grown
 from 44 to 46 um square, which gives 2.29 to 3.29 and Q of 0.53 to 0.65 on
 the extracted core at the four corners, with settling of 226 to 270 ns.
 
-8 Open
+8 Model and logic flow
+----------------------
+
+**Distortion fit reached into the rails.** The first THD estimate fitted a
+fifth-order polynomial to each op amp's DC transfer over the whole sweep of
++-0.4 V about vref. At slow (1.08 V, 85 C) the output stage leaves the rail
+near +0.3 V, the local gain falls from 760 to 24, and the fit missed the
+sweep by 0.28 mV, which set THD at -72 dB. The fit now covers +-0.35 V,
+which holds the 0.3 V tone, at ninth order (misfit 3.3 uV at slow), and
+the model refuses an integrator output outside the fitted range.
+
+**Noise of the summing node read beyond the switches.** .noise taken at
+the summing node itself gave a large tail at 1 to 10 GHz from the switches
+and the wire capacitance, so the sampled variance did not converge inside
+the sweep. The noise bench reads the voltage across the capacitor that the
+phase end freezes, which the switch resistance band-limits, and fails when
+more than 10 % of the sample variance lies in the top decade.
+
+**Two op amp copies coupled through one bias line.** Each noise deck holds
+the op amp in both of its phases. With one bias block for both copies, the
+nbias line carried one copy's noise into the other. Each copy now has a
+bias block of its own.
+
+**Holding-phase noise below 1 kHz.** In the holding phase the input
+device's gate current noise integrates on the feedback capacitor, and the
+.noise run's inductor leaves that path unbounded where the filter loop
+would hold it. At 100 Hz opamp's input device gives 1.84 uV/sqrt(Hz) there
+against 0.14 uV/sqrt(Hz) in the integrating phase. The direct path takes
+the larger density of the two phases at each frequency, so the estimate
+errs high (138.7 to 144.8 uVrms at typ, slow and fast in the noise bench
+runs on the working tree of 2026-12-26, against 127.8 to 137.1 with the
+integrating phase alone).
+
+**Routing core snapped below the power ring's minimum.** A core of 100 um
+by 100 um was snapped to 94.5 um high, under the 100 um that the stock
+power ring wants. The core is now given on the site and row grid, 100.8 um
+by 102.06 um (27 rows).
+
+9 Open
 ------
 
 **Bias lines against a drain swing.** A 4u/2u user's own output

@@ -30,8 +30,9 @@ stands in ``signoff/pending`` under the key given.
      - Half-LSB cell in opamp_trim, high during the decisions.
      - ``trim_dac`` bench prints the half step against the LSB (0.48 LSB at
        every corner). offset_calibrated row (offset bench, 20 seeds at every
-       corner) and calibration_code_error row. The cocotb case with the
-       threshold at +0.4 and +0.6 LSB is not built yet (``cocotb_bench``).
+       corner) and calibration_code_error row. The cocotb bench's
+       ``rounding`` case puts the model's trip point at +0.4, +0.6, -0.4 and
+       -0.6 LSB from a code and expects the code of least offset.
    * - DR2
      - trim_flip decided on the start-up transient.
      - high
@@ -42,8 +43,10 @@ stands in ``signoff/pending`` under the key given.
        Icarus reset test checks the first test-mode decision at clock 92;
        ``make rail_start`` runs the whole calibration at typical with V1 at
        vdd and vout at ground and records the final code in
-       ``runs/rail_start.csv``. The cocotb case is not built yet
-       (``cocotb_bench``).
+       ``runs/rail_start.csv``. The cocotb bench's ``test_mode`` case
+       checks the decision 90 clocks after each synchronised code load and
+       then every 64 clocks, and ``test_en_restart`` a falling test_en in
+       mid-calibration.
    * - DR3
      - The model's code ignores switch charge, so the bracket codes decide
        alike.
@@ -189,8 +192,10 @@ the test or run that covers it.
      - medium
      - Slot 0 of 16 clocks and a final slot of 40 clocks with the final code
        applied and the half cell off; done stays at clock 442.
-     - Icarus reset test (done at 442); typ_run prints first_p1_offset_mv
-       beside the settled offset.
+     - Icarus reset test (done at 442); the cocotb bench's ``end_order``
+       case checks that the final code and the half cell's release come 40
+       clocks before done; typ_run prints first_p1_offset_mv beside the
+       settled offset.
    * - LR9
      - A switched-capacitor bias has no operating point for the AC benches.
      - medium

@@ -11,6 +11,7 @@ VERILATOR ?= verilator
 NGSPICE   ?= ngspice
 IVERILOG  ?= iverilog
 VVP       ?= vvp
+PYTHON    ?= python3
 
 .PHONY: all lint test clean
 
@@ -35,8 +36,10 @@ $(BUILD)/reset_test.vvp: $(CURDIR)/cal_logic.sv $(TESTS)/reset_test.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
 
+# The reset test and the cocotb bench print their figures through one script,
+# which exits non-zero when either can't be run or read.
 test: $(BUILD)/reset_test.vvp
-	$(VVP) -n $<
+	$(PYTHON) $(TESTS)/run_bench.py --vvp $(VVP) --reset-vvp $< --build $(BUILD)/cocotb
 
 clean:
 	rm -rf $(BUILD)

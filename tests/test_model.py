@@ -7,9 +7,11 @@ import math
 import numpy as np
 import pytest
 
-from circtrimfilter.model import (BITS, CODES, MIDDLE_CODE, Capacitors, OffsetModel, Trim,
-                                  butterworth_gain_db, capacitors, fit_trim, gain_db,
-                                  linearity, output_offset, poles, response)
+from circtrimfilter.model import (BITS, CODES, MIDDLE_CODE, Capacitors, Curve, Integrator,
+                                  OffsetModel, Trim, butterworth_gain_db, capacitors,
+                                  fit_curve, fit_trim, gain_db, gain_real_db, linearity,
+                                  output_offset, parasitic_from_beta, poles, response,
+                                  response_real, run_nonlinear, thd_db)
 
 UNIT = 0.3e-12
 
@@ -65,6 +67,112 @@ def test_small_angle_coefficients_are_caught():
 
 def test_ideal_butterworth_half_corner():
     assert butterworth_gain_db(10e3, 20e3) == pytest.approx(-0.2633, abs=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# Finite gain and settling
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("freq", [1.0, 5e3, 10e3, 20e3])
+def test_infinite_gain_gives_the_ideal_biquad(freq):
+    ideal = Integrator(gain=1e12)
+    assert response_real(freq, capacitors(), ideal, ideal) == pytest.approx(
+        response(freq, capacitors()), rel=1e-8)
+
+
+def test_infinite_gain_follows_butterworth_at_half_the_corner():
+    ideal = Integrator(gain=1e12)
+    assert gain_real_db(10e3, capacitors(), ideal, ideal) == pytest.approx(
+        butterworth_gain_db(10e3, 20e3), abs=0.02)
+
+
+def test_finite_gain_lowers_dc_gain_by_its_offset_gain():
+    # At DC only INT1's damping leaks: |H| = 1 / (1 + (K4/K6) / A) to first order
+    caps = capacitors()
+    finite = Integrator(gain=1000, parasitic=0.3e-12)
+    expected = -20 * math.log10(1 + caps.c4 / caps.c6 / 1000)
+    assert expected == pytest.approx(-0.0128, abs=0.0005)
+    assert gain_real_db(1.0, caps, finite, finite) == pytest.approx(expected, abs=3e-4)
+
+
+def test_finite_gain_lowers_the_gain_at_ten_kilohertz():
+    caps = capacitors()
+    loss = (gain_real_db(10e3, caps, Integrator(gain=1000), Integrator(gain=1000))
+            - gain_db(10e3, caps))
+    assert -0.05 < loss < -0.01
+
+
+def test_settling_error_leaves_dc_gain():
+    caps = capacitors()
+    slow = Integrator(gain=1e12, settling_error=1e-2)
+    assert gain_real_db(1.0, caps, slow, slow) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_parasitic_from_feedback_factor():
+    assert parasitic_from_beta(0.5, 2e-12, 1e-12) == pytest.approx(1e-12)
+    with pytest.raises(ValueError):
+        parasitic_from_beta(1.2, 2e-12, 1e-12)
+
+
+def test_integrator_refuses_zero_gain():
+    with pytest.raises(ValueError):
+        Integrator(gain=0.0)
+
+
+# ------------------------------------------------------------------------------
+# Distortion
+# ------------------------------------------------------------------------------
+
+def test_thd_of_a_known_second_harmonic():
+    n = np.arange(4000)
+    samples = np.sin(2 * math.pi * 20 * n / 4000) + 0.01 * np.sin(2 * math.pi * 40 * n / 4000)
+    assert thd_db(samples, 20) == pytest.approx(-40.0, abs=1e-6)
+
+
+def test_linear_curves_reproduce_the_transfer_function():
+    caps = capacitors()
+    int1 = Integrator(gain=1000, parasitic=0.3e-12, settling_error=1e-4)
+    int2 = Integrator(gain=1200, parasitic=0.28e-12, settling_error=1e-4)
+    line1 = Curve(np.array([-1 / int1.gain, 0.0]), -1.0, 1.0)
+    line2 = Curve(np.array([-1 / int2.gain, 0.0]), -1.0, 1.0)
+    n = np.arange(25 * 200)
+    vout = run_nonlinear(0.3 * np.sin(2 * math.pi * n / 200), caps, line1, line2, int1, int2)
+    window = vout[5 * 200:]
+    amplitude = np.abs(np.fft.rfft(window))[20] / (window.size / 2)
+    assert 20 * math.log10(amplitude / 0.3) == pytest.approx(
+        gain_real_db(5e3, caps, int1, int2), abs=1e-6)
+    assert thd_db(window, 20) < -200
+
+
+def test_bent_transfer_gives_odd_harmonics_that_grow_with_the_bend():
+    caps = capacitors()
+    ideal = Integrator(gain=1000)
+    n = np.arange(25 * 200)
+    vin = 0.3 * np.sin(2 * math.pi * n / 200)
+    results = []
+    for bend in (0.01, 0.04):
+        curve = Curve(np.array([-bend, 0.0, -1e-3, 0.0]), -1.0, 1.0)
+        vout = run_nonlinear(vin, caps, curve, curve, ideal, ideal)
+        results.append(thd_db(vout[5 * 200:], 20))
+    assert -120 < results[0] < results[1] < -40
+    # a cube term four times larger raises the third harmonic by 12 dB
+    assert results[1] - results[0] == pytest.approx(12.0, abs=0.5)
+
+
+def test_fit_curve_removes_the_offset():
+    output = np.linspace(-0.4, 0.4, 81)
+    curve = fit_curve(output, 1e-3 - output / 1000 + 0.01 * output ** 3)
+    assert curve(0.0) == 0.0
+    assert curve(0.2) == pytest.approx(-0.2 / 1000 + 0.01 * 0.008, rel=1e-6)
+    assert curve.residual < 1e-12
+
+
+def test_output_outside_the_sweep_is_refused():
+    caps = capacitors()
+    ideal = Integrator(gain=1000)
+    narrow = Curve(np.array([-1e-3, 0.0]), -0.1, 0.1)
+    with pytest.raises(ValueError):
+        run_nonlinear(np.full(50, 0.3), caps, narrow, narrow, ideal, ideal)
 
 
 # ------------------------------------------------------------------------------

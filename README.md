@@ -207,8 +207,9 @@ Debian and Python packages and checks that the rest are present.
 | ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` | every simulation |
 | Magic and KLayout | the drawn core, its GDS and its picture |
 | Verilator and ngspice's `vlnggen` script | the logic inside ngspice (d_cosim) |
-| Icarus Verilog | the reset test of the logic, and the logic on the model's decisions |
-| Python 3.11 with numpy, scipy, matplotlib, pytest and klayout | command benches, measurement code, model, rule script and tests |
+| Icarus Verilog with cocotb | the reset test and the self-checking testbench of the logic, and the logic on the model's decisions |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD and Yosys (read_slang) | cal_logic from SystemVerilog to a routed block with sg13g2_stdcell (`flow/run.sh`) |
+| Python 3.11 with numpy, scipy, matplotlib, pytest, klayout and cocotb | command benches, measurement code, model, rule script and tests |
 
 ## 4 Use
 
@@ -230,4 +231,8 @@ Every target that simulates the core draws it again into the same GDS
 first, so run one such target at a time; two at once draw over each other's
 file.
 
-`make -C logic test` runs the Icarus reset test alone.
+`make -C logic test` runs the Icarus reset test and the cocotb testbench of
+cal_logic, and `make flow` takes cal_logic through the OpenROAD flow and
+draws `doc/cal_logic_routed.png`. `make datasheet-plots` draws the
+datasheet's curves from the `build/signoff` folder of a signoff run of both
+configurations.
