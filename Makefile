@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout layout-rules layout-plot typ speed blocks crossings rail_start superposition ladder_dc flow datasheet-plots test check clean
+.PHONY: all logic layout layout-rules layout-plot typ speed blocks crossings rail_start superposition ladder_dc bias_users flow datasheet-plots test check clean
 
 all: logic
 
@@ -51,6 +51,15 @@ ladder_dc:
 	  grep '^row ' build/ladder_dc.log | sed 's/^/# /'; \
 	  cat build/ladder_dc/spec/values.csv; } > runs/ladder_dc.csv; \
 	grep '^row ' build/ladder_dc.log; exit $$rc
+
+# Bias line users of three kinds against their drain voltage, four corners
+bias_users:
+	mkdir -p build runs
+	$(SIGNOFF) sim benches/records.toml bias_users -j 4 --out build/bias_users \
+	    > build/bias_users.log 2>&1; rc=$$?; \
+	{ echo "# written by make bias_users on $$(date -u '+%Y-%m-%d %H:%M UTC') from the lines printed in build/bias_users.log; signoff sim exit $$rc"; \
+	  grep '^bias_users ' build/bias_users.log; } > runs/bias_users.txt; \
+	grep '^bias_users ' build/bias_users.log; exit $$rc
 
 # cal_logic through the stock OpenROAD flow, with a picture of the result
 flow:

@@ -428,8 +428,28 @@ by 102.06 um (27 rows).
 **Bias lines against a drain swing.** A 4u/2u user's own output
 conductance changes its current by a factor of 1.26 to 1.30 between 0.15 V
 and 0.6 V of drain, so the lines cannot meet the 10 % budget over that
-whole drain range. The users keep their drains in a narrower range, and the
-budget is not met as written.
+whole drain range. Three attempts are recorded, the last two as a study on
+a bench of three kinds of user on a 2.5 uA line, each on its own diode
+(``make bias_users`` on the tree of b6ec5ab, 2026-12-26 11:53 UTC,
+``runs/bias_users.txt``; errors at 0.15 V and 0.6 V of drain):
+
+1. The split tree as built, 4u/2u users: -4.6 to -12.7 % and +13.7 to
+   +18.9 % over the four corners and the fast crossing, a span of 23.5 to
+   26.7 %.
+2. Users and diode four times as long, 16u/8u: -1.1 to -5.9 % and +11.8 to
+   +14.4 %, a span of 15.5 to 17.7 %. The low end is met, the high end not.
+3. A 4u/2u cascode over each 4u/2u user, its gate on a 1u/2u diode over a
+   4u/2u diode: +5.2 to +6.1 % at 0.6 V, but at 0.15 V the cascode leaves
+   its user only 0.135 to 0.145 V of drain and the current falls 6.4 to
+   13.1 %. A cascode has no room under the 0.15 V drain of the op amps'
+   tails.
+
+The analysis: the error of a simple user is set by where its drain sits
+against the diode's, and the long user's span of at most 17.7 % is inside
+the 20 % window, so a reference whose diode drain is held at the middle of
+the drain range (about 0.375 V) would put 16u/8u users within about 9 %.
+That needs a loop on the reference diode and longer tails in every block,
+and is not built. The budget is not met as written.
 
 **Latch offset not stored.** Auto-zero stores the preamplifier's offset
 only; the latch's own offset is divided by the preamplifier gain of 33 to 59.

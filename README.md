@@ -226,6 +226,7 @@ The set-up commands are these.
 | `make rail_start` | the whole calibration at typical with V1 at vdd and vout at ground, into `runs/rail_start.csv` |
 | `make superposition` | the 64 trim codes against the leg weights at the four corners, into `runs/superposition.csv` |
 | `make ladder_dc` | the trim ladder's DNL from its DC leg currents at the four corners, nominal and over 20 seeds, into `runs/ladder_dc.csv` |
+| `make bias_users` | a bias line's users of three kinds (as built, longer, cascoded) at 0.15 V and 0.6 V of drain at the four corners and the crossings, into `runs/bias_users.txt` |
 
 Every target that simulates the core draws it again into the same GDS
 first, so run one such target at a time; two at once draw over each other's
