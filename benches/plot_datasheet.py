@@ -42,9 +42,22 @@ def spec_values(run):
     return rows
 
 
+def corner_of(folder):
+    """Corner of a run folder, named by its corner and then its parameters
+    (typ_code_32_ftone_10000.0); the longest corner name that leads wins, so
+    slow_cold is not read as slow."""
+    leading = [corner for corner in CORNERS
+               if folder == corner or folder.startswith(corner + "_")]
+    return max(leading, key=len) if leading else None
+
+
 def printed(run, bench, corner):
     """Figures a command bench printed at a corner."""
-    log = run / "circtrimfilter" / "spec" / bench / corner / "command.log"
+    folder = run / "circtrimfilter" / "spec" / bench
+    found = [path for path in sorted(folder.glob("*")) if corner_of(path.name) == corner]
+    if len(found) != 1:
+        sys.exit(f"{len(found)} run folders of {bench} at {corner} in {folder}, not 1")
+    log = found[0] / "command.log"
     if not log.is_file():
         sys.exit(f"missing {log}")
     return figures(log.read_text())
@@ -83,7 +96,7 @@ def frequency_response(run, rows, png):
     axis.set_ylim(-40, 3)
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("gain (dB)")
-    axis.set_title("Frequency response: model lines, schematic whole circuit dots", fontsize=9)
+    axis.set_title("Frequency response: model lines, whole-circuit dots (extracted core)", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, loc="lower left")
     inset = axis.inset_axes([0.62, 0.55, 0.34, 0.38])
@@ -117,10 +130,10 @@ def offsets(rows, png):
                       markersize=3 if marker == "o" else 4, fillstyle="none",
                       label=label if corner == "typ" else None)
     axis.axhline(2, color="grey", linewidth=0.6, linestyle="--")
-    axis.axhline(-2, color="grey", linewidth=0.6, linestyle="--")
+    axis.set_ylim(bottom=0)
     axis.set_xticks(range(len(CORNERS)), CORNERS)
-    axis.set_ylabel("output offset (mV)")
-    axis.set_title("Output offset over 20 seeds, model from schematic benches", fontsize=9)
+    axis.set_ylabel("output offset, magnitude (mV)")
+    axis.set_title("Output offset over 20 seeds, model from transistor benches", fontsize=9)
     axis.grid(True, axis="y", linewidth=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()

@@ -413,9 +413,10 @@ device's gate current noise integrates on the feedback capacitor, and the
 would hold it. At 100 Hz opamp's input device gives 1.84 uV/sqrt(Hz) there
 against 0.14 uV/sqrt(Hz) in the integrating phase. The direct path takes
 the larger density of the two phases at each frequency, so the estimate
-errs high (138.7 to 144.8 uVrms at typ, slow and fast in the noise bench
-runs on the working tree of 2026-12-26, against 127.8 to 137.1 with the
-integrating phase alone).
+errs high: 138.7 to 144.8 uVrms at typ, slow and fast in the noise bench
+runs on the working tree of 2026-12-26 and again in the clean-clone CI run
+of 6d7d24a, against 127.8 to 137.1 with the integrating phase alone in the
+former runs.
 
 **Routing core snapped below the power ring's minimum.** A core of 100 um
 by 100 um was snapped to 94.5 um high, under the 100 um that the stock
@@ -430,7 +431,7 @@ conductance changes its current by a factor of 1.26 to 1.30 between 0.15 V
 and 0.6 V of drain, so the lines cannot meet the 10 % budget over that
 whole drain range. Three attempts are recorded, the last two as a study on
 a bench of three kinds of user on a 2.5 uA line, each on its own diode
-(``make bias_users`` on the tree of b6ec5ab, 2026-12-26 11:53 UTC,
+(``make bias_users`` on commit 6d7d24a, 2026-12-26 14:45 UTC,
 ``runs/bias_users.txt``; errors at 0.15 V and 0.6 V of drain):
 
 1. The split tree as built, 4u/2u users: -4.6 to -12.7 % and +13.7 to

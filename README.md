@@ -78,20 +78,20 @@ substrate tie (`layout/rules.py`).
 
 ## 2 Results
 
-The figures below come from the clean-clone CI run of commit fafe262
-(`.ci/run` with an empty HOME, started on 2026-12-26 at 05:24 UTC on the
-machine's 8 cores), with the sign-off command's four corners (typ: tt
-1.2 V 27 C; slow: ss 1.08 V 85 C; slow_cold: ss 1.08 V -20 C; fast: ff
-1.32 V -20 C). The output op amp is the extracted drawn core in every
-simulation of the filter; every other block is a schematic with estimated
-wire loads. The Source column says which: "extracted core" for a bench of
-the output op amp alone, "whole circuit" for a transistor-level run of the
-filter (extracted core, other blocks schematic), "logic with model" and
-"model" for the SystemVerilog cal_logic run on the offset model, whose
-weights come from clocked transistor runs with the extracted core. No row
-of the model beyond the offset and the calibration is built yet, and the
-rows and parts listed in `signoff/pending` are open, so the verdict is not
-SIGNOFF PASS and nothing here is signed off.
+The figures below come from the clean-clone CI run of commit 6d7d24a
+(`.ci/run` with an empty HOME, started on 2026-12-26 at 12:26 UTC on the
+machine's 8 cores, 134.4 minutes), with the sign-off command's four corners
+(typ: tt 1.2 V 27 C; slow: ss 1.08 V 85 C; slow_cold: ss 1.08 V -20 C;
+fast: ff 1.32 V -20 C). The output op amp is the extracted drawn core in
+every simulation of the filter; every other block is a schematic with
+estimated wire loads. The Source column says which: "extracted core" for a
+bench of the output op amp alone, "whole circuit" for a transistor-level run
+of the filter (extracted core, other blocks schematic), "model" for the
+Python model, whose parameters come from transistor benches run in the same
+bench at the same corner, "logic with model" for the SystemVerilog
+cal_logic run on the offset model, and "flow" for cal_logic through the
+OpenROAD flow. The datasheet (`doc/datasheet.rst`) gives the same figures
+with its curves.
 
 | Row | Limit | typ | slow | slow_cold | fast | Source |
 |---|---|---|---|---|---|---|
@@ -104,68 +104,80 @@ SIGNOFF PASS and nothing here is signed off.
 | settle_out (ns) | 350 | 262.3 | 269.9 | 233.8 | 225.6 | extracted core |
 | overshoot_out (%) | 5 | 0.21 | 0.09 | 0.08 | 0.61 | extracted core |
 | gain_10k (dB), code 32 | -0.56 to 0.0367 | -0.299 | -0.313 | -0.305 | -0.289 | whole circuit |
+| model_gain_agreement (dB) | 0.2 | 0.003 | 0.007 | 0.006 | 0.002 | model against whole circuit |
+| noise (uVrms), 100 Hz to 20 kHz, estimate | 150 | 138.7 | 144.8 | 112.6 | 142.3 | model |
+| thd (dB), 0.6 Vpp at 5 kHz, stretch | -60 | -91.4 | -75.1 | -79.5 | -91.6 | model |
 | trim_bracket | 1 | 1 | 1 | 1 | 1 | whole circuit |
 | calibration_clocks | 448 | 442.75 | 442.75 | 442.75 | 442.75 | logic with model |
 | calibration_code_error (LSB) | 1 | 0 | 0 | 0 | 0 | logic with model |
-| offset_calibrated (mV), worst of 20 seeds | 2 | 0.636 | 0.723 | 0.689 | 0.692 | model |
+| offset_calibrated (mV), worst of 20 seeds | 2 (stretch 1) | 0.636 | 0.723 | 0.689 | 0.692 | model |
 | offset_untrimmed (mV), worst of 20 seeds | printed | 7.17 | 8.16 | 6.13 | 7.40 | model |
 | typ_run_calibration (clocks) | 448 | 442.75 | | | | whole circuit with logic |
 | typ_run_offset (mV) | 2 | 0.0515 | | | | whole circuit with logic |
 | typ_run_gain (dB) | -0.56 to 0.0367 | -0.299 | | | | whole circuit with logic |
 | power (uW) | 200 | 104.2 | | | | whole circuit |
+| logic_bench (failures) | 0 | 0 | | | | cocotb bench, logic with model |
+| logic_reset_unknowns | 0 | 0 | | | | Icarus reset test |
+| flow_setup_slack (ns) | 0 | 798.99 | | | | flow, slow and fast Liberty, 5 % derate |
+| flow_hold_slack (ns) | 0 | 0.114 | | | | flow, slow and fast Liberty, 5 % derate |
+| flow_violations | 0 | 0 | | | | flow |
 
-That run passed: SIGNOFF OPEN for the filter, where every row that failed is
-on the pending list (model_gain_agreement, noise, logic_bench and the three
-flow rows), and SIGNOFF PASS for the drawn core. typ_run ended on code 28,
+That run passed with SIGNOFF PASS for the filter (24 of 24 rows, and the
+three planted faults caught) and SIGNOFF PASS for the drawn core. What
+stays open is listed in `signoff/pending`, which CI prints: four budgets and
+aims of the plan (each bias line's 10 % budget, the simulation speed, CI's
+time and the trim ladder's DNL), none of them a row of the specification.
+The noise figure is an estimate: ngspice has no periodic noise analysis, so
+the noise bench adds .noise of each op amp in its integrator to sampled kT/C
+of every switched capacitor, folded by the clock and shaped by the model,
+and it errs high (see the datasheet, section 4). typ_run ended on code 28,
 the model's code at typical, printed vout 0.047 mV from vref at the first p1
 after done beside the settled 0.0515 mV, and printed both bias lines (the op
 amps' sink gates) at 285.63 mV after power-up and after 500 us of clocking.
-A second clean-clone CI run, of commit 5170905 (the same circuits and
-benches with the ladder DC bench added, started on 2026-12-26 at 07:17 UTC),
-passed with the same verdicts and the same value in every row of the
-filter's table, in 91.2 minutes.
 
 The gain bench also prints the whole circuit's DC output at code 32 beside
 the offset model. Their difference was 0.021 LSB at typ, -0.057 at slow,
 -0.081 at slow_cold and 0.008 at fast, inside the 0.25 LSB that the bracket
-margin needs. In trim_flip the model's code was 28, 28, 29 and 27 at the four
-corners. Over the 20 seeds the final codes ran from 24 to 32, so no seed
-reached a range end; the logic's final code differed from the code of least
-model offset by one code in 6 of the 80 seeds. The worst ladder DNL was
-0.20, 0.26, 0.41 and 0.31 LSB at typ, slow, slow_cold and fast (see
-`signoff/pending`).
+margin needs; the model's LSB there was 1.160, 1.411, 1.403 and 0.935 mV.
+The worst ladder DNL over the 20 seeds was 0.20, 0.26, 0.41 and 0.31 LSB at
+typ, slow, slow_cold and fast (see `signoff/pending`). The flow put 251
+cells besides fill (40 flip-flops) in a core of 100.8 um by 102.06 um, at
+39 % utilisation.
 
-That CI run took 90.6 minutes of wall time and 434.5 minutes of user CPU
-time. The sign-off of the filter's configuration took 5275 s for its rows
-and 120 s for its two planted faults; the drawn core's configuration took
-16 s for its rows, 5 s for DRC and 1 s for LVS. From minute 41 on, the
-record runs below shared the machine with it, with at most seven
-simulations running at once in all. The deck benches print no CPU time, so
-the table below gives each bench's wall time from its files' times, with
-nine jobs on eight cores; the offset bench's own CPU figure (`cpu_s`)
-summed to 12320 s over its 80 seeds, 120 to 544 s a seed.
+That CI run took 134.4 minutes of wall time and 676.7 minutes of user CPU
+time. The sign-off of the filter's configuration took 7730 s for its rows
+and 274 s for its three planted faults; the drawn core's configuration took
+26 s for its rows, 8 s for DRC and 2 s for LVS. Nothing else ran on the
+machine. The deck benches print no CPU time, so the table below gives each
+bench's wall time from its files' times; the offset bench's own CPU figure
+(`cpu_s`) summed to 20002 s over its 80 seeds, 160 to 1047 s a seed, about
+1.6 times the figure of the run of fafe262 on the same circuits.
 
-| Bench | Runs | Wall time a run (s) | Sum (min) | Started after (min) |
+| Bench | Runs | Wall time a run (s) | Sum (min) | Started at minute of CI |
 |---|---|---|---|---|
-| offset | 80 | 135 to 611 | 231.5 | 0 |
-| trim_flip | 4 | 1002 to 1129 | 71.7 | 0 |
-| calibration | 4 | 123 to 256 | 10.8 | 0 |
-| gain | 4 | 1288 to 1420 | 91.1 | 34.9 |
-| typ_run | 1 | 3181 | 53.0 | 34.9 |
-| power | 1 | 88 | 1.5 | 34.9 |
-| settle_out | 4 | 16 to 17 | 1.1 | 34.0 |
-| settle_in | 4 | 4 | 0.3 | 34.7 |
-| stab_in, stab_out | 8 | 1 | 0.1 | 34.8 |
+| offset | 80 | 180 to 1178 | 376.4 | 0.5 |
+| trim_flip | 4 | 1485 to 1661 | 105.8 | 0.5 |
+| calibration | 4 | 170 to 359 | 14.9 | 0.5 |
+| settle_out | 4 | 25 to 29 | 1.8 | 54.0 |
+| gain | 4 | 2040 to 2198 | 142.9 | 55.6 |
+| typ_run | 1 | 4410 | 73.5 | 55.8 |
+| noise | 4 | 7 to 8 | 0.5 | 56.2 |
+| thd | 4 | 35 to 43 | 2.6 | 56.4 |
+| power | 1 | 166 | 2.8 | 57.1 |
+| logic | 1 | 13 | 0.2 | 57.2 |
+| flow | 1 | 132 | 2.2 | 57.3 |
+| settle_in, stab_in, stab_out | 12 | 1 to 7 | 0.6 | 55.4 |
 
 typ_run starts only after the offset runs, which come first in the row
-order of the locked limits, so it ends the sign-off at 88 minutes.
+order of the locked limits, so it ends the sign-off at minute 129.
 
 The extracted core runs in its own configuration, `signoff/opamp_trim.toml`,
 which holds it to zero DRC errors, an LVS match and the settle_out and
 overshoot_out rows at the four corners. Its area is 22626 um2.
 
 The records outside CI were run on commit fafe262 on 2026-12-26, all but the
-last started while the CI run above went on. `make rail_start`, started at
+last started while the clean-clone CI run of that commit (started at 05:24
+UTC) went on. `make rail_start`, started at
 06:06 UTC, ran the whole calibration at typical from V1 at vdd and vout at
 ground, with the extracted core: done came at clock 442.75 on code 28, the
 model's code at typical, with vout 0.053 mV from vref when settled and 0.048
@@ -187,6 +199,14 @@ circuit of fafe262), read the DC leg currents of the trim ladder (schematic)
 at the four corners: a worst DNL of 0.04 to 0.18 LSB at the nominal seed and
 0.25 to 0.46 LSB over 20 seeds (`runs/ladder_dc.csv`; see `signoff/pending`
 and the design notes on the ladder).
+
+`make bias_users`, at 14:45 UTC on commit 6d7d24a (the
+circuits of fafe262), ran a bias line's users of three kinds at 0.15 V and
+0.6 V of drain: as built (4u/2u) -4.6 to -12.7 % and +13.7 to +18.9 %, four
+times as long (16u/8u) -1.1 to -5.9 % and +11.8 to +14.4 %, and cascoded
+-6.4 to -13.1 % and +5.2 to +6.1 %, where the cascode leaves its user only
+0.135 to 0.145 V of drain (`runs/bias_users.txt`; see `signoff/pending` and
+the design notes, Open).
 
 The command of `make speed` (`python3 -m benches.speed`), at 06:58 UTC with
 one other simulation running, ran the whole circuit at 14.50 us of circuit
