@@ -17,6 +17,11 @@ PHASE = 470e-9
 # step edges of the settle decks and the end of their windows
 EDGES = ((600e-9, 1300e-9), (1300e-9, 2000e-9))
 
+# the output must be still before an edge and half-way there 100 ns after
+# it, so that a deck whose steps have moved stops the bench
+STILL_BEFORE = 50e-9
+HALF_WAY_AFTER = 100e-9
+
 # output swing of the DC transfer, either side of vref
 SWING = 0.4
 
@@ -133,15 +138,25 @@ def settling_error(corner, part):
     record = read_wrdata(folder / "settle.txt")
     if "time" not in record or "v(out)" not in record:
         raise MeasurementError("settle.txt lacks time or v(out)")
-    time, out = record["time"], record["v(out)"]
+    return phase_end_error(record["time"], record["v(out)"], part.settle)
+
+
+def phase_end_error(time, out, source):
+    """Largest fraction of a step at EDGES left PHASE after its edge."""
     worst = 0.0
     for start, end in EDGES:
         if end > time[-1]:
-            raise MeasurementError("settle record ends before its last window")
+            raise MeasurementError(f"{source}: record ends before its last window")
         before = float(np.interp(start, time, out))
         final = float(np.interp(end - 10e-9, time, out))
         at_phase_end = float(np.interp(start + PHASE, time, out))
-        worst = max(worst, abs(at_phase_end - final) / abs(final - before))
+        step = final - before
+        earlier = float(np.interp(start - STILL_BEFORE, time, out))
+        after = float(np.interp(start + HALF_WAY_AFTER, time, out))
+        if (step == 0 or abs(before - earlier) > 0.01 * abs(step)
+                or (after - before) / step < 0.5):
+            raise MeasurementError(f"{source}: no step at {start * 1e9:.0f} ns")
+        worst = max(worst, abs(at_phase_end - final) / abs(step))
     return worst
 
 
