@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout layout-rules layout-plot typ speed blocks crossings rail_start superposition ladder_dc bias_users flow datasheet-plots test check clean
+.PHONY: all logic layout core-netlist layout-rules layout-plot typ speed blocks crossings rail_start superposition ladder_dc bias_users flow datasheet-plots test check clean
 
 all: logic
 
@@ -14,31 +14,31 @@ logic:
 	$(MAKE) -C logic
 
 # Whole filter with its logic at typical: calibrate, then a 10 kHz tone
-typ: logic layout
+typ: logic core-netlist
 	$(SIGNOFF) sim signoff/circtrimfilter.toml typ_run --corner typ
 
 # Whole-circuit simulation speed at typical, recorded and not gated
-speed: logic layout
+speed: logic core-netlist
 	$(PYTHON) -m benches.speed
 
 # Design benches of the blocks at their corners, recorded in runs/
-blocks: logic layout
+blocks: logic core-netlist
 	$(PYTHON) -m benches.record
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS := cross_ss_cold,cross_ff_hot_low,cross_ss_bcs,cross_ff_wcs
-crossings: logic layout
+crossings: logic core-netlist
 	$(PYTHON) -m benches.record --jobs 4 --config benches/records.toml \
 	    --corners $(CROSSINGS) --output runs/crossings.csv \
 	    stab_in stab_out settle_in settle_out trim_dac tgate bias comparator clkgen logic_cosim
 
 # Whole calibration with both integrators started at a rail, at typical
-rail_start: logic layout
+rail_start: logic core-netlist
 	$(PYTHON) -m benches.record --jobs 1 --config benches/records.toml \
 	    --corners typ --output runs/rail_start.csv rail_start
 
 # Trim weights against a sweep of all 64 codes at each corner
-superposition: logic layout
+superposition: logic core-netlist
 	$(PYTHON) -m benches.superposition --config benches/records.toml
 
 # Trim ladder DNL from its DC leg currents, schematic, at the four corners
@@ -77,7 +77,7 @@ test:
 # one job more than cores, so that the long whole-circuit runs start at once
 JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 
-check: logic layout layout-rules test
+check: logic core-netlist layout-rules test
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
@@ -95,6 +95,11 @@ layout:
 	rm -f build/layout/opamp_trim.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/opamp_trim.tcl < /dev/null > magic.log 2>&1
 	$(PYTHON) layout/extblock.py build/layout/opamp_trim.gds
+
+# Extracted core for the filter's simulations, parallel fingers merged
+core-netlist: layout
+	$(SIGNOFF) extract signoff/opamp_trim.toml opamp_trim
+	$(PYTHON) layout/merge_fingers.py build/extracted/opamp_trim.spice build/layout/opamp_trim.spice
 
 # LU.b and wide-line spacing of the drawn core
 layout-rules: layout

@@ -325,7 +325,7 @@ def trim_record(record, parts, caps):
 
 def run_with_fallback(deck, folder):
     """Run a deck without XSPICE; after 'timestep too small' run it once more
-    with trtol at 1, which the xtrtol retries of run() do not reach."""
+    with trtol at 1, which xtrtol does not reach without XSPICE."""
     try:
         return run(deck, folder)
     except SimulationError:

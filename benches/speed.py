@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
 # speed.py    whole-circuit simulation speed and option checks
 # ------------------------------------------------------------------------------
-"""Circuit time per CPU minute of a 40 us test-mode run of the whole circuit.
+"""Circuit time per CPU minute of a 40 us test-mode run of the whole circuit
+with a 0.2 Vpp 10 kHz tone at its input.
 
 Usage:
     python3 -m benches.speed [--corner typ] [--options TEXT] [--xtrtol N]
@@ -40,6 +41,7 @@ WORK = ROOT / "build" / "speed"
 
 CLOCKS = 40
 CODE = 32
+AMPLITUDE = 0.1           # the gain bench's tone, so that vout moves every clock
 EDGE_WINDOW = 40e-9       # a burst after a clock edge
 VOUT_LIMIT = 20e-6        # vout at the end of p1 against the reference options
 COMPARE_CORNERS = ("typ", "slow_cold", "fast")
@@ -134,7 +136,7 @@ def measure(args):
     corner = corner_from_environment()
     tstop = CLOCKS * PERIOD
     values = {"vdd_start": corner.vdd, "t_ramp": 1e-9, "t_rel": 2.25e-6,
-              "ten": 1, "code": CODE, "amp": 0, "ftone": 10e3, "t_tone": 0}
+              "ten": 1, "code": CODE, "amp": AMPLITUDE, "ftone": 10e3, "t_tone": 0}
     deck = corner.folder / "speed.sp"
     write_deck(deck, corner, "circtrimfilter whole circuit, simulation speed", values,
                deck_body(args.options, args.xtrtol, tstop))

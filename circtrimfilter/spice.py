@@ -22,7 +22,8 @@ HARNESS = "benches/harness.inc"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURE = re.compile(
     r"(^\s*error|fatal|aborted|timestep too small|"
-    r"no such vector|could not find|unknown subckt|not found)",
+    r"no such vector|could not find|unknown subckt|not found|"
+    r"cannot open shared library|failed to load)",
     re.IGNORECASE | re.MULTILINE,
 )
 
@@ -100,7 +101,15 @@ NO_CONVERGENCE = re.compile(
 # trtol for the XSPICE runs: ngspice's own 1 first, then 7 and 3. With the
 # logic in the deck the operating point at fast, or a time step at
 # slow_cold, can stop without convergence at one setting and pass at another.
+# A deck without XSPICE ignores xtrtol, so it is run once.
 TRTOL_ATTEMPTS = (None, 7, 3)
+CONTROL = re.compile(r"^\.control\b.*?^\.endc\b", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+XSPICE = re.compile(r"^\s*a\S*\s", re.IGNORECASE | re.MULTILINE)
+
+
+def trtol_attempts(text):
+    """trtol settings to try for a deck: several with an XSPICE instance, else one."""
+    return TRTOL_ATTEMPTS if XSPICE.search(CONTROL.sub("", text)) else (None,)
 
 
 def with_trtol(text, trtol):
@@ -124,16 +133,17 @@ def run_once(deck, folder):
 def run(deck, folder):
     """Run one deck in batch mode and return its log; any failure raises.
 
-    A run that stops without convergence is repeated with the next trtol of
-    TRTOL_ATTEMPTS, each attempt in a deck and log of its own.
+    A run with XSPICE that stops without convergence is repeated with the
+    next trtol of TRTOL_ATTEMPTS, each attempt in a deck and log of its own.
     """
     deck = Path(deck)
     original = deck.read_text()
-    for attempt, trtol in enumerate(TRTOL_ATTEMPTS):
+    attempts = trtol_attempts(original)
+    for attempt, trtol in enumerate(attempts):
         current = deck if attempt == 0 else deck.with_name(f"{deck.stem}_trtol{trtol}.sp")
         current.write_text(with_trtol(original, trtol))
         code, text, log = run_once(current, folder)
-        if NO_CONVERGENCE.search(text) and attempt + 1 < len(TRTOL_ATTEMPTS):
+        if NO_CONVERGENCE.search(text) and attempt + 1 < len(attempts):
             continue
         if code != 0:
             raise SimulationError(f"{current.name}: ngspice exit {code}, see {log}")

@@ -161,3 +161,23 @@ def test_trtol_is_set_after_the_thread_line_only_when_asked():
     assert with_trtol(deck, 7) == ".control\nset num_threads=1\nset xtrtol=7\ntran 5n 1u\n.endc\n"
     with pytest.raises(SimulationError):
         with_trtol(".control\ntran 5n 1u\n.endc\n", 3)
+
+
+def test_trtol_attempts_only_for_decks_with_xspice():
+    from circtrimfilter.spice import TRTOL_ATTEMPTS, trtol_attempts
+    logic = "title\nxdut a b cell\nacore [a] [b] model\n.control\ntran 5n 1u\n.endc\n"
+    analog = "title\nxdut a b cell\n.control\nalter vin dc = 1\ntran 5n 1u\n.endc\n"
+    assert trtol_attempts(logic) == TRTOL_ATTEMPTS
+    assert trtol_attempts(analog) == (None,)
+    assert TRTOL_ATTEMPTS[0] is None and len(TRTOL_ATTEMPTS) == 3
+
+
+def test_missing_logic_library_is_a_failure():
+    from circtrimfilter.spice import FAILURE
+    lines = ["Cannot open shared library /x/build/logic/cal_logic.so: cannot open shared "
+             "object file: No such file or directory",
+             "Instance: a.xdut.xlogic.acore   Message: d_cosim failed to load simulation "
+             "binary /x/build/logic/cal_logic.so."]
+    for line in lines:
+        assert FAILURE.search("Circuit: deck\n" + line + "\nNo. of Data Rows : 10\n")
+    assert not FAILURE.search("Circuit: deck\nNote: Transient op finished successfully\n")
