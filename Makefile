@@ -74,8 +74,10 @@ datasheet-plots:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# one job more than cores, so that the long whole-circuit runs start at once
-JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+# Every run of the filter's configuration starts at once (119 runs). The
+# command benches lower their own priority, so typ_run, which the row order
+# of the limits would start last, runs on a core of its own from the start.
+JOBS ?= 128
 
 check: logic core-netlist layout-rules test
 	@for config in $(CONFIGS); do \

@@ -121,11 +121,17 @@ def with_trtol(text, trtol):
     return text.replace(marker, marker + f"set xtrtol={trtol}\n", 1)
 
 
+# Command benches run their decks at the lowest priority. CI starts every run
+# at once, and typ_run, the longest and last in the row order of the limits,
+# is a deck that signoff starts itself, so it keeps a core of its own.
+NICE = ("nice", "-n", "19")
+
+
 def run_once(deck, folder):
     deck = Path(deck)
     log = deck.with_suffix(".log")
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+        done = subprocess.run([*NICE, "ngspice", "-b", deck.name], cwd=folder,
                               stdout=out, stderr=subprocess.STDOUT)
     return done.returncode, log.read_text(), log
 

@@ -65,7 +65,7 @@ every corner.
 
 **Closed-loop Q read through the input capacitor.** Driving the loop
 through its input capacitor adds the feedthrough of the feedback capacitor,
-which multiplies |H(f90)|/|H(0)| by about 1 + beta Cf / C_load whatever the
+which multiplies ``|H(f90)|/|H(0)|`` by about 1 + beta Cf / C_load whatever the
 amplifier does. The q figure is the Q of the closed-loop poles, taken from
 the loop gain T as T/(1 + T).
 
@@ -251,6 +251,78 @@ command of make speed on commit fafe262 gave 14.50 us per CPU minute (on
 clock, so each iteration costs more. CPU time of one deck varied by up to
 1.5 times between runs while other jobs shared the machine, so iterations
 per clock are the repeatable figure.
+
+**Each finger a device in the extracted core.** Magic writes every gate
+finger as a device of its own, 133 in the drawn core against 62 in its
+schematic, which made the core 133 of the 345 MOS instances of the offset
+bench's trim run. PSP evaluation took about three quarters of that run's
+CPU time (perf on the trim-run deck of typ, seed 1, from the CI run of
+6d7d24a). The filter's simulations now read signoff's extraction with the
+fingers of equal nets and size written as one device, m set to their count
+and the junction areas and perimeters to their mean (make core-netlist).
+The drawn core's own configuration still simulates the netlist as Magic
+writes it. On that trim-run deck CPU time fell from 179 to 154 s at 14535
+against 14532 accepted timepoints. settle_out at typ gave 262.31 ns and
+0.207 % on both netlists, and the gain run at fast gave 4.9621 mV of DC
+output against 4.9620 mV and -0.28889 dB against -0.28891 dB (the CI run of
+6d7d24a against a signoff sim on commit 619976f). A merged device draws one
+mismatch sample for all its fingers, with the kit's spread scaled by the
+square root of m. Each seed's offsets therefore differ from those of the
+unmerged netlist (the worst calibrated offset at slow_cold was 0.635 mV over
+20 seeds against 0.689 mV), and the samples of width and length are no
+longer averaged over the fingers.
+
+**Identical reruns of decks without XSPICE.** run() repeated a deck that
+stopped without convergence with xtrtol 7 and then 3, but xtrtol acts only
+when an XSPICE device is present. The comparator and trim decks therefore
+ran three times alike before their own fallback to trtol 1 (27 of the 80
+comparator decks and 2 of the 80 trim decks of the offset bench in the CI
+run of 6d7d24a). A deck without XSPICE now runs once before its fallback.
+
+**A missing logic library passed.** In a tree without build/logic, ngspice
+printed 'Cannot open shared library' and 'd_cosim failed to load' and ran
+on with the logic's outputs at their start levels, which hold both
+integrators. The speed bench then compared two held runs and found vout
+unmoved. Both messages now fail a run.
+
+**Speed run without a signal.** The 40 us test-mode run of make speed had no
+input, and vout at the end of p1 sat on the filter's DC output from the
+first clock, so that no change of options could move it. The run now
+carries the gain bench's 0.2 Vpp 10 kHz tone.
+
+**Options against vout, with the tone.** On the tree of commit 619976f
+(merged core, make speed with --compare, 2026-12-26, other simulations
+running) the reference ran at 631.6 points and 2791 iterations per clock at
+typ. No change below held vout at the end of p1 within 20 uV at typ,
+slow_cold and fast, so the options stay as they are:
+
+======================  =========  =========  =========  ====================
+Change                  typ (uV)   slow_cold  fast       fewer iterations
+======================  =========  =========  =========  ====================
+trtol 7                 51.3       not run    not run    1.51 (typ)
+trtol 3                 31.9       not run    not run    1.29 (typ)
+trtol 2                 15.8       8.6        24.7       1.16 to 1.19
+chgtol 3e-14            13.8       16.9       25.0       1.19 to 1.22
+chgtol 5e-14            11.0       29.6       not run    1.28 to 1.32
+chgtol 1e-13            13.6       43.7       not run    1.44 to 1.45
+chgtol 3e-13            167.9      not run    not run    1.78 (typ)
+chgtol 1e-12            211.6      not run    not run    2.10 (typ)
+chgtol 1e-13, trtol 2   28.6       not run    not run    1.65 (typ)
+======================  =========  =========  =========  ====================
+
+**The clock generator sets the time step.** The generator alone, with 150
+fF on each phase, took 411 points, 145 rejected points and 1993 iterations
+per clock at typ, as many as the whole trim run, and without its eight
+drivers still 297, 112 and 1607. A trim run whose filter was driven by
+ideal phases (measurement only) took 256 rejected points over 8 clocks
+against 1090 with the generator, and 1127 with the generator running
+beside it unconnected, so the generator's own gate edges cause the
+rejections. Variants tried on the generator alone changed its iterations per
+clock by -4 to +15 % and are not kept: a slower ramp reset, NAND gates
+twice as wide, a regenerative PMOS on each ramp, 15 fF on the NAND outputs,
+twice the ramp current and capacitance, and a 0.5 ns clock edge. Delays
+shortened towards the plan's minimums (ramps of 3.2u and 4.5u) gave 1.6 %
+fewer iterations in the trim run.
 
 **Offset after calibration read as a missing prefix.** In a clean-clone CI
 run on 2026-12-25 at 23:25 UTC, made before this setting, the whole
