@@ -119,9 +119,9 @@ table. Mismatch runs use 20 fixed seeds at each corner.
 4 Results
 ---------
 
-The figures below come from the clean-clone CI run of commit 6d7d24a
-(``.ci/run`` with an empty HOME, started on 2026-12-26 at 12:26 UTC on 8
-cores, 134.4 minutes), in which the sign-off command gave SIGNOFF PASS for
+The figures below come from the clean-clone CI run of commit de4113e
+(``.ci/run`` with an empty HOME, started on 2026-12-26 at 19:33 UTC on 8
+cores, 104.1 minutes), in which the sign-off command gave SIGNOFF PASS for
 the filter (24 of 24 rows, 3 of 3 planted faults caught) and for the drawn
 core. The curves of this datasheet (frequency response, offsets and the
 core's settling) are drawn from the files of that run by
@@ -131,7 +131,8 @@ says where each figure comes from:
 - schematic: a bench of a block or of the whole filter with every block
   except the drawn core as a schematic with estimated wire loads;
 - extracted: the drawn core's extracted netlist, alone in its integrator;
-- whole circuit: the filter at transistor level, with the extracted core;
+- whole circuit: the filter at transistor level, with the extracted core
+  (its parallel fingers merged);
 - model: the Python model, whose parameters come from block benches run
   in the same bench at the same corner;
 - logic with model: cal_logic in Icarus on the model's decisions.
@@ -177,17 +178,17 @@ says where each figure comes from:
      - model
    * - Output offset after calibration, worst of 20 seeds (mV)
      - 2 (stretch 1)
-     - 0.636
-     - 0.723
-     - 0.689
-     - 0.692
+     - 0.569
+     - 0.688
+     - 0.635
+     - 0.849
      - model
    * - Output offset untrimmed, worst of 20 seeds (mV)
      - printed
-     - 7.17
-     - 8.16
-     - 6.13
-     - 7.40
+     - 7.58
+     - 8.78
+     - 6.52
+     - 7.63
      - model
    * - Calibration clocks after reset release
      - 448
@@ -283,7 +284,7 @@ It gave the figures in the following table (whole circuit with logic).
      - 442.75, code 28
    * - Output offset after calibration (mV)
      - 2
-     - 0.0515 (0.047 at the first p1 after done)
+     - 0.0541 (0.048 at the first p1 after done)
    * - Gain at 10 kHz (dB)
      - -0.56 to 0.0367
      - -0.299
@@ -333,10 +334,10 @@ decisions.
 
 .. image:: offsets.png
 
-The trim's output step (LSB) at code 32 is 1.160, 1.411, 1.403 and 0.935
+The trim's output step (LSB) at code 32 is 1.161, 1.411, 1.403 and 0.934
 mV at typ, slow, slow_cold and fast (model, printed by the gain bench of
-the same run). The worst DNL of the trim ladder over the 20 seeds is 0.20,
-0.26, 0.41 and 0.31 LSB at typ, slow, slow_cold and fast (schematic ladder
+the same run). The worst DNL of the trim ladder over the 20 seeds is 0.17,
+0.21, 0.35 and 0.35 LSB at typ, slow, slow_cold and fast (schematic ladder
 in the trim runs of the offset bench of the same run), against the 0.25 LSB
 of the plan's budget.
 
@@ -396,11 +397,11 @@ The following were not run, or not met.
 - The comparator's offset bench drives the comparator through 1 kOhm and
   the SAR capacitor, not from INT2's output, and the offset bench's trim run
   holds INT1's feedback input at vref; the whole circuit checks the
-  offset model only at code 32 (within 0.081 LSB at every corner).
+  offset model only at code 32 (within 0.064 LSB at every corner).
 - Only opamp_trim is drawn. Every other block is simulated as a schematic
   with estimated wire loads.
 - The trim ladder's DNL budget (0.25 LSB), each bias line's 10 % budget
   over the users' full drain range, the plan's simulation speed (40 us of
   circuit time per CPU minute) and CI's time aim (45 minutes, against the
-  134.4 of the run above) are not met; they are listed in
+  104.1 of the run above) are not met; they are listed in
   ``signoff/pending``.

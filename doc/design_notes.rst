@@ -324,6 +324,20 @@ twice the ramp current and capacitance, and a 0.5 ns clock edge. Delays
 shortened towards the plan's minimums (ramps of 3.2u and 4.5u) gave 1.6 %
 fewer iterations in the trim run.
 
+**typ_run started last.** signoff starts runs in the row order of the
+limits, which puts the 80 offset runs first and typ_run, the longest run,
+after them. In the clean-clone CI run of 619976f, started on 2026-12-26 at
+18:16 UTC with nine jobs, the offset runs took 317.7 minutes of wall time in
+sum (281 CPU minutes by the bench's own count, against 333 in the run of
+6d7d24a) and typ_run started at minute 49.1, which put the end of CI near
+its two-hour limit. That run was stopped at minute 122, with typ_run still
+running (the run of de4113e had shared the machine with it from minute
+77). make check now starts every run at once, and the command benches run
+ngspice at the lowest priority, so typ_run keeps a core of its own from the
+start while the other runs share the rest. Their time limits were raised
+to match (offset and calibration 100 minutes, gain and trim_flip 120,
+typ_run 150).
+
 **Offset after calibration read as a missing prefix.** In a clean-clone CI
 run on 2026-12-25 at 23:25 UTC, made before this setting, the whole
 circuit's offset after calibration at typical was 0.0515 mV, and signoff

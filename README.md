@@ -27,7 +27,8 @@ p2/p1 lies between 2 beta A0 and 4 beta A0 at the feedback factor that each
 integrator presents while it settles, which keeps the closed-loop Q between
 0.5 and 0.707. The output op amp with its trim ladder and Miller capacitor is
 drawn in Magic from the kit's generators, and every simulation of the filter
-uses its extracted netlist.
+uses its extracted netlist, with the parallel fingers of each device written
+as one device.
 
 ```
                       vref                                   vref
@@ -78,12 +79,12 @@ substrate tie (`layout/rules.py`).
 
 ## 2 Results
 
-The figures below come from the clean-clone CI run of commit 6d7d24a
-(`.ci/run` with an empty HOME, started on 2026-12-26 at 12:26 UTC on the
-machine's 8 cores, 134.4 minutes), with the sign-off command's four corners
+The figures below come from the clean-clone CI run of commit de4113e
+(`.ci/run` with an empty HOME, started on 2026-12-26 at 19:33 UTC on the
+machine's 8 cores, 104.1 minutes), with the sign-off command's four corners
 (typ: tt 1.2 V 27 C; slow: ss 1.08 V 85 C; slow_cold: ss 1.08 V -20 C;
-fast: ff 1.32 V -20 C). The output op amp is the extracted drawn core in
-every simulation of the filter; every other block is a schematic with
+fast: ff 1.32 V -20 C). The output op amp is the extracted drawn core, its
+parallel fingers merged, in every simulation of the filter; every other block is a schematic with
 estimated wire loads. The Source column says which: "extracted core" for a
 bench of the output op amp alone, "whole circuit" for a transistor-level run
 of the filter (extracted core, other blocks schematic), "model" for the
@@ -110,10 +111,10 @@ with its curves.
 | trim_bracket | 1 | 1 | 1 | 1 | 1 | whole circuit |
 | calibration_clocks | 448 | 442.75 | 442.75 | 442.75 | 442.75 | logic with model |
 | calibration_code_error (LSB) | 1 | 0 | 0 | 0 | 0 | logic with model |
-| offset_calibrated (mV), worst of 20 seeds | 2 (stretch 1) | 0.636 | 0.723 | 0.689 | 0.692 | model |
-| offset_untrimmed (mV), worst of 20 seeds | printed | 7.17 | 8.16 | 6.13 | 7.40 | model |
+| offset_calibrated (mV), worst of 20 seeds | 2 (stretch 1) | 0.569 | 0.688 | 0.635 | 0.849 | model |
+| offset_untrimmed (mV), worst of 20 seeds | printed | 7.58 | 8.78 | 6.52 | 7.63 | model |
 | typ_run_calibration (clocks) | 448 | 442.75 | | | | whole circuit with logic |
-| typ_run_offset (mV) | 2 | 0.0515 | | | | whole circuit with logic |
+| typ_run_offset (mV) | 2 | 0.0541 | | | | whole circuit with logic |
 | typ_run_gain (dB) | -0.56 to 0.0367 | -0.299 | | | | whole circuit with logic |
 | power (uW) | 200 | 104.2 | | | | whole circuit |
 | logic_bench (failures) | 0 | 0 | | | | cocotb bench, logic with model |
@@ -131,45 +132,50 @@ The noise figure is an estimate: ngspice has no periodic noise analysis, so
 the noise bench adds .noise of each op amp in its integrator to sampled kT/C
 of every switched capacitor, folded by the clock and shaped by the model,
 and it errs high (see the datasheet, section 4). typ_run ended on code 28,
-the model's code at typical, printed vout 0.047 mV from vref at the first p1
-after done beside the settled 0.0515 mV, and printed both bias lines (the op
+the model's code at typical, printed vout 0.048 mV from vref at the first p1
+after done beside the settled 0.0541 mV, and printed both bias lines (the op
 amps' sink gates) at 285.63 mV after power-up and after 500 us of clocking.
 
 The gain bench also prints the whole circuit's DC output at code 32 beside
-the offset model. Their difference was 0.021 LSB at typ, -0.057 at slow,
--0.081 at slow_cold and 0.008 at fast, inside the 0.25 LSB that the bracket
-margin needs; the model's LSB there was 1.160, 1.411, 1.403 and 0.935 mV.
-The worst ladder DNL over the 20 seeds was 0.20, 0.26, 0.41 and 0.31 LSB at
+the offset model. Their difference was 0.018 LSB at typ, -0.050 at slow,
+-0.064 at slow_cold and 0.022 at fast, inside the 0.25 LSB that the bracket
+margin needs; the model's LSB there was 1.161, 1.411, 1.403 and 0.934 mV.
+The worst ladder DNL over the 20 seeds was 0.17, 0.21, 0.35 and 0.35 LSB at
 typ, slow, slow_cold and fast (see `signoff/pending`). The flow put 251
 cells besides fill (40 flip-flops) in a core of 100.8 um by 102.06 um, at
 39 % utilisation.
 
-That CI run took 134.4 minutes of wall time and 676.7 minutes of user CPU
-time. The sign-off of the filter's configuration took 7730 s for its rows
-and 274 s for its three planted faults; the drawn core's configuration took
-26 s for its rows, 8 s for DRC and 2 s for LVS. Nothing else ran on the
-machine. The deck benches print no CPU time, so the table below gives each
-bench's wall time from its files' times; the offset bench's own CPU figure
-(`cpu_s`) summed to 20002 s over its 80 seeds, 160 to 1047 s a seed, about
-1.6 times the figure of the run of fafe262 on the same circuits.
+That CI run took 104.1 minutes of wall time and 690.7 minutes of user CPU
+time. For its first 45 minutes the clean-clone CI run of 619976f, which
+started the runs in row order with nine jobs, ran beside it and was then
+stopped. `make check` starts every run of the filter's configuration at
+once, and the command benches run ngspice at the lowest priority, so
+typ_run had a core of its own from the start (77 to 92 % of one). The
+sign-off of the filter's configuration took 5996 s for its rows and 178 s
+for its three planted faults; the drawn core's configuration took 31 s for
+its rows, 9 s for DRC and 2 s for LVS. The deck benches print no CPU time,
+so the table below gives each bench's wall time from its files' times. The
+offset bench's own CPU figure (`cpu_s`) summed to 20923 s over its 80
+seeds, 218 to 552 s a seed, with about 100 runs sharing the machine.
 
-| Bench | Runs | Wall time a run (s) | Sum (min) | Started at minute of CI |
+| Bench | Runs | Wall time a run (s) | Sum (min) | Ended at minute of CI |
 |---|---|---|---|---|
-| offset | 80 | 180 to 1178 | 376.4 | 0.5 |
-| trim_flip | 4 | 1485 to 1661 | 105.8 | 0.5 |
-| calibration | 4 | 170 to 359 | 14.9 | 0.5 |
-| settle_out | 4 | 25 to 29 | 1.8 | 54.0 |
-| gain | 4 | 2040 to 2198 | 142.9 | 55.6 |
-| typ_run | 1 | 4410 | 73.5 | 55.8 |
-| noise | 4 | 7 to 8 | 0.5 | 56.2 |
-| thd | 4 | 35 to 43 | 2.6 | 56.4 |
-| power | 1 | 166 | 2.8 | 57.1 |
-| logic | 1 | 13 | 0.2 | 57.2 |
-| flow | 1 | 132 | 2.2 | 57.3 |
-| settle_in, stab_in, stab_out | 12 | 1 to 7 | 0.6 | 55.4 |
+| offset | 80 | 3482 to 4358 | 4967.9 | 73.3 |
+| trim_flip | 4 | 5213 to 5333 | 351.1 | 89.6 |
+| calibration | 4 | 3290 to 3452 | 226.5 | 58.2 |
+| gain | 4 | 5789 to 5992 | 391.9 | 100.5 |
+| typ_run | 1 | 5140 | 85.7 | 86.4 |
+| noise | 4 | 236 to 267 | 16.3 | 5.1 |
+| thd | 4 | 651 to 693 | 44.7 | 12.2 |
+| power | 1 | 183 | 3.0 | 3.7 |
+| logic | 1 | 25 | 0.4 | 1.0 |
+| flow | 1 | 212 | 3.5 | 4.2 |
+| settle_out, settle_in, stab_in, stab_out | 16 | 1 to 49 | 5.8 | 1.5 |
 
-typ_run starts only after the offset runs, which come first in the row
-order of the locked limits, so it ends the sign-off at minute 129.
+Every run started within the first minute. The niced command benches
+shared seven cores and set the end of the sign-off; the run of 619976f,
+which started typ_run only at minute 49.1, was at minute 122 with typ_run
+still running when it was stopped.
 
 The extracted core runs in its own configuration, `signoff/opamp_trim.toml`,
 which holds it to zero DRC errors, an LVS match and the settle_out and
@@ -240,6 +246,7 @@ The set-up commands are these.
 | `make typ` | the whole filter with its logic at typical: power-up, full calibration, then a 10 kHz tone; prints the calibration clocks, final code, output offset and gain |
 | `make check` | the test command: builds the logic and the drawn core, runs the rule script and pytest, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws opamp_trim in Magic into `build/layout/opamp_trim.gds`; `make layout-rules` measures LU.b and the wide-line spacing rules on it |
+| `make core-netlist` | extracts the drawn core with `signoff extract` and writes it with parallel fingers merged into `build/layout/opamp_trim.spice`, the netlist that every simulation of the filter uses |
 | `make speed` | a 40 us test-mode run of the whole circuit at typical; prints circuit time per CPU minute and timepoints per clock |
 | `make blocks` | the design benches of the leaf blocks at their corners, into `runs/block_benches.csv` |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, into `runs/crossings.csv` |
