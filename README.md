@@ -150,7 +150,8 @@ time. For its first 45 minutes the clean-clone CI run of 619976f, which
 started the runs in row order with nine jobs, ran beside it and was then
 stopped. `make check` starts every run of the filter's configuration at
 once, and the command benches run ngspice at the lowest priority, so
-typ_run had a core of its own from the start (77 to 92 % of one). The
+typ_run had a core of its own from the start (77 to 92 % of one, as read
+with ps during the run). The
 sign-off of the filter's configuration took 5996 s for its rows and 178 s
 for its three planted faults; the drawn core's configuration took 31 s for
 its rows, 9 s for DRC and 2 s for LVS. The deck benches print no CPU time,
