@@ -88,28 +88,38 @@ check: logic core-netlist layout-rules test
 # ------------------------------------------------------------------------------
 # Drawn core of opamp_trim
 # ------------------------------------------------------------------------------
+# The GDS and the merged netlist are files made once from their sources, so
+# targets that run at once share one drawing rather than redraw it.
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS := build/layout/opamp_trim.gds
+CORE_NET := build/layout/opamp_trim.spice
+
+.DELETE_ON_ERROR:
+
+layout: $(CORE_GDS)
+
+core-netlist: $(CORE_NET)
 
 # Magic from the kit's generators, then EXTBlock over the rppd
-layout:
+$(CORE_GDS): layout/opamp_trim.tcl layout/extblock.py
 	mkdir -p build/layout
-	rm -f build/layout/opamp_trim.gds
+	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/opamp_trim.tcl < /dev/null > magic.log 2>&1
-	$(PYTHON) layout/extblock.py build/layout/opamp_trim.gds
+	$(PYTHON) layout/extblock.py $@
 
 # Extracted core for the filter's simulations, parallel fingers merged
-core-netlist: layout
+$(CORE_NET): $(CORE_GDS) circuit/opamp_trim.spice layout/merge_fingers.py signoff/opamp_trim.toml
 	$(SIGNOFF) extract signoff/opamp_trim.toml opamp_trim
-	$(PYTHON) layout/merge_fingers.py build/extracted/opamp_trim.spice build/layout/opamp_trim.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/opamp_trim.spice $@
 
 # LU.b and wide-line spacing of the drawn core
-layout-rules: layout
-	$(PYTHON) layout/rules.py build/layout/opamp_trim.gds
+layout-rules: $(CORE_GDS)
+	$(PYTHON) layout/rules.py $(CORE_GDS)
 
 # Picture in doc/, committed with its generator
-layout-plot: layout
-	klayout -zz -r layout/plot.py -rd gds=build/layout/opamp_trim.gds -rd png=doc/opamp_trim_layout.png
+layout-plot: $(CORE_GDS)
+	klayout -zz -r layout/plot.py -rd gds=$(CORE_GDS) -rd png=doc/opamp_trim_layout.png
 
 clean:
 	rm -rf build

@@ -95,32 +95,6 @@ def write_deck(path, corner, title, params, body, levels=LEVELS, harness=True):
     Path(path).write_text("\n".join(lines))
 
 
-NO_CONVERGENCE = re.compile(
-    r"(timestep too small|too many iterations without convergence)", re.IGNORECASE)
-
-# trtol for the XSPICE runs: ngspice's own 1 first, then 7 and 3. With the
-# logic in the deck the operating point at fast, or a time step at
-# slow_cold, can stop without convergence at one setting and pass at another.
-# A deck without XSPICE ignores xtrtol, so it is run once.
-TRTOL_ATTEMPTS = (None, 7, 3)
-CONTROL = re.compile(r"^\.control\b.*?^\.endc\b", re.IGNORECASE | re.MULTILINE | re.DOTALL)
-XSPICE = re.compile(r"^\s*a\S*\s", re.IGNORECASE | re.MULTILINE)
-
-
-def trtol_attempts(text):
-    """trtol settings to try for a deck: several with an XSPICE instance, else one."""
-    return TRTOL_ATTEMPTS if XSPICE.search(CONTROL.sub("", text)) else (None,)
-
-
-def with_trtol(text, trtol):
-    if trtol is None:
-        return text
-    marker = "set num_threads=1\n"
-    if marker not in text:
-        raise SimulationError("deck has no 'set num_threads=1' line to follow")
-    return text.replace(marker, marker + f"set xtrtol={trtol}\n", 1)
-
-
 # Command benches run their decks at the lowest priority. CI starts every run
 # at once, and typ_run, the longest and last in the row order of the limits,
 # is a deck that signoff starts itself, so it keeps a core of its own.
@@ -137,26 +111,19 @@ def run_once(deck, folder):
 
 
 def run(deck, folder):
-    """Run one deck in batch mode and return its log; any failure raises.
+    """Run one deck once in batch mode and return its log; any failure raises.
 
-    A run with XSPICE that stops without convergence is repeated with the
-    next trtol of TRTOL_ATTEMPTS, each attempt in a deck and log of its own.
+    There is no second attempt at other settings: a deck that stops without
+    convergence points at a node of the circuit to repair.
     """
     deck = Path(deck)
-    original = deck.read_text()
-    attempts = trtol_attempts(original)
-    for attempt, trtol in enumerate(attempts):
-        current = deck if attempt == 0 else deck.with_name(f"{deck.stem}_trtol{trtol}.sp")
-        current.write_text(with_trtol(original, trtol))
-        code, text, log = run_once(current, folder)
-        if NO_CONVERGENCE.search(text) and attempt + 1 < len(attempts):
-            continue
-        if code != 0:
-            raise SimulationError(f"{current.name}: ngspice exit {code}, see {log}")
-        bad = FAILURE.search(text)
-        if bad:
-            raise SimulationError(f"{current.name}: '{bad.group(0).strip()}' in {log}")
-        return text
+    code, text, log = run_once(deck, folder)
+    if code != 0:
+        raise SimulationError(f"{deck.name}: ngspice exit {code}, see {log}")
+    bad = FAILURE.search(text)
+    if bad:
+        raise SimulationError(f"{deck.name}: '{bad.group(0).strip()}' in {log}")
+    return text
 
 
 def figures(text):

@@ -151,25 +151,29 @@ def test_typ_run_post_fails_on_a_truncated_record(tmp_path, monkeypatch, capsys)
 
 
 # ------------------------------------------------------------------------------
-# trtol attempts
+# One run a deck
 # ------------------------------------------------------------------------------
 
-def test_trtol_is_set_after_the_thread_line_only_when_asked():
-    from circtrimfilter.spice import SimulationError, with_trtol
-    deck = ".control\nset num_threads=1\ntran 5n 1u\n.endc\n"
-    assert with_trtol(deck, None) == deck
-    assert with_trtol(deck, 7) == ".control\nset num_threads=1\nset xtrtol=7\ntran 5n 1u\n.endc\n"
-    with pytest.raises(SimulationError):
-        with_trtol(".control\ntran 5n 1u\n.endc\n", 3)
+def test_a_deck_without_convergence_fails_after_one_run(tmp_path, monkeypatch):
+    from circtrimfilter import spice
+    calls = []
+
+    def stopped(deck, folder):
+        calls.append(deck)
+        return 0, "doAnalyses: TRAN:  Timestep too small; time = 4.35e-05\n", deck
+
+    monkeypatch.setattr(spice, "run_once", stopped)
+    deck = tmp_path / "whole.sp"
+    deck.write_text("title\nacore [a] [b] model\n.control\nset num_threads=1\n.endc\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path)
+    assert calls == [deck]
 
 
-def test_trtol_attempts_only_for_decks_with_xspice():
-    from circtrimfilter.spice import TRTOL_ATTEMPTS, trtol_attempts
-    logic = "title\nxdut a b cell\nacore [a] [b] model\n.control\ntran 5n 1u\n.endc\n"
-    analog = "title\nxdut a b cell\n.control\nalter vin dc = 1\ntran 5n 1u\n.endc\n"
-    assert trtol_attempts(logic) == TRTOL_ATTEMPTS
-    assert trtol_attempts(analog) == (None,)
-    assert TRTOL_ATTEMPTS[0] is None and len(TRTOL_ATTEMPTS) == 3
+def test_a_clean_run_returns_its_log(tmp_path, monkeypatch):
+    from circtrimfilter import spice
+    monkeypatch.setattr(spice, "run_once", lambda deck, folder: (0, "gain_db = -0.3\n", deck))
+    assert spice.run(tmp_path / "x.sp", tmp_path) == "gain_db = -0.3\n"
 
 
 def test_missing_logic_library_is_a_failure():
