@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.settle_post import CASES, edge_starts
 from circtrimfilter.measure import MeasurementError, read_wrdata
 from circtrimfilter.model import Integrator, parasitic_from_beta
 from circtrimfilter.spice import ROOT, SimulationError, figures, run, write_deck
@@ -132,21 +133,35 @@ def dc_transfer(corner, part):
 
 
 def settling_error(corner, part):
-    """Fraction of each settle-deck step left after one integrating phase."""
+    """Fraction of a settle-deck step left after one integrating phase, the
+    worse of the packet and tgate cases."""
     circuit, control = deck_parts(part.settle)
     folder, _ = run_deck(corner, f"{part.name}_settle", circuit, control)
     record = read_wrdata(folder / "settle.txt")
-    if "time" not in record or "v(out)" not in record:
-        raise MeasurementError("settle.txt lacks time or v(out)")
-    return phase_end_error(record["time"], record["v(out)"], part.settle)
+    errors = []
+    for case, column in CASES:
+        if "time" not in record or column not in record:
+            raise MeasurementError(f"settle.txt lacks time or {column}")
+        starts = edge_starts(record, case)
+        errors.append(phase_end_error(record["time"], record[column],
+                                      f"{part.settle} ({case})", starts))
+    return max(errors)
 
 
-def phase_end_error(time, out, source):
-    """Largest fraction of a step at EDGES left PHASE after its edge."""
+def phase_end_error(time, out, source, starts=None):
+    """Largest fraction of a step left PHASE after its start.
+
+    Each step starts at its entry of starts (the packet starts of EDGES by
+    default) and its final value is read 10 ns before its window's end.
+    """
+    if starts is None:
+        starts = [start for start, _ in EDGES]
     worst = 0.0
-    for start, end in EDGES:
+    for start, (_, end) in zip(starts, EDGES):
         if end > time[-1]:
             raise MeasurementError(f"{source}: record ends before its last window")
+        if not start < end - HALF_WAY_AFTER:
+            raise MeasurementError(f"{source}: step at {start * 1e9:.0f} ns starts too late")
         before = float(np.interp(start, time, out))
         final = float(np.interp(end - 10e-9, time, out))
         at_phase_end = float(np.interp(start + PHASE, time, out))

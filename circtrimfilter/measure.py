@@ -170,6 +170,31 @@ def step_response(t, v, t_step, t_end, band=1e-3, final_window=0.0,
 
 
 # ------------------------------------------------------------------------------
+# Edges of a logic-level trace
+# ------------------------------------------------------------------------------
+
+def crossing(t, v, level, after, rising=True) -> float:
+    """First time after `after` at which v passes level, in the given direction.
+
+    The instant is interpolated between the two samples either side of the
+    level. A trace that is already past the level at `after` must first come
+    back, so a phase that is high at the start gives its next rise.
+    """
+    t, v = _check_trace(t, v)
+    if not t[0] <= after < t[-1]:
+        raise MeasurementError(f"time {after:g} s outside the record {t[0]:g} to {t[-1]:g} s")
+    sign = 1.0 if rising else -1.0
+    above = sign * (v - level) > 0
+    start = np.searchsorted(t, after, side="right")
+    passes = np.flatnonzero(~above[start - 1:-1] & above[start:]) + start
+    if len(passes) == 0:
+        direction = "rise" if rising else "fall"
+        raise MeasurementError(f"no {direction} through {level:g} after {after:g} s")
+    k = passes[0]
+    return float(t[k - 1] + (level - v[k - 1]) / (v[k] - v[k - 1]) * (t[k] - t[k - 1]))
+
+
+# ------------------------------------------------------------------------------
 # Worst case
 # ------------------------------------------------------------------------------
 
@@ -181,6 +206,16 @@ def worst(values) -> float:
     if any(math.isnan(value) for value in values):
         raise MeasurementError("NaN among the values")
     return max(values)
+
+
+def least_step(values) -> float:
+    """Smallest magnitude among the steps, refusing an empty list or a NaN."""
+    values = [abs(float(value)) for value in values]
+    if not values:
+        raise MeasurementError("no steps to take the least of")
+    if any(math.isnan(value) for value in values):
+        raise MeasurementError("NaN among the steps")
+    return min(values)
 
 
 # ------------------------------------------------------------------------------

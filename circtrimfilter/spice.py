@@ -95,17 +95,18 @@ def write_deck(path, corner, title, params, body, levels=LEVELS, harness=True):
     Path(path).write_text("\n".join(lines))
 
 
-# Command benches run their decks at the lowest priority. CI starts every run
-# at once, and typ_run, the longest and last in the row order of the limits,
-# is a deck that signoff starts itself, so it keeps a core of its own.
-NICE = ("nice", "-n", "19")
+# Command benches run their decks under the idle scheduling class. CI starts
+# every run at once, and typ_run, the longest and last in the row order of the
+# limits, is a deck that signoff starts itself. With the command benches at
+# nice 19 it got 77 to 92 % of a core in the clean-clone CI run of de4113e.
+IDLE = ("chrt", "--idle", "0")
 
 
 def run_once(deck, folder):
     deck = Path(deck)
     log = deck.with_suffix(".log")
     with open(log, "w") as out:
-        done = subprocess.run([*NICE, "ngspice", "-b", deck.name], cwd=folder,
+        done = subprocess.run([*IDLE, "ngspice", "-b", deck.name], cwd=folder,
                               stdout=out, stderr=subprocess.STDOUT)
     return done.returncode, log.read_text(), log
 

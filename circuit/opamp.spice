@@ -38,8 +38,8 @@ xm8 s7 nbias vss vss sg13_lv_nmos w=64u l=2u ng=16
 * Rz (2.0 kOhm) sits below 1/gm6. A longer one moves the zero into the
 * left half plane near p2 at ss, -20 C, where the pole spread jumps.
 xrz o1 nz vss rppd w=1u l=7.5u b=0
-* 2.7 pF for a pole spread near 2.8 beta A0 at typical
-xcc nz out cap_cmim w=42u l=42u
+* 2.3 pF, which centres the closed-loop Q of both phases in 0.5 to 0.707
+xcc nz out cap_cmim w=39u l=39u
 
 * ------------------------------------------------------------------------------
 * Wire load estimates

@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from circtrimfilter.measure import (MeasurementError, read_wrdata, step_response,
-                                    tone_fit, tone_gain_db, worst)
+from circtrimfilter.measure import (MeasurementError, crossing, least_step, read_wrdata,
+                                    step_response, tone_fit, tone_gain_db, worst)
 
 T_STEP = 1e-6
 T_END = 4e-6
@@ -149,6 +149,53 @@ def test_worst_refuses_empty_and_nan():
         worst([])
     with pytest.raises(MeasurementError):
         worst([0.1, float("nan"), 0.3])
+
+
+def test_least_step_either_order_and_sign():
+    assert least_step([0.302, -0.301]) == pytest.approx(0.301)
+    assert least_step([-0.301, 0.302]) == pytest.approx(0.301)
+    assert least_step([-0.31, 0.305]) == pytest.approx(0.305)
+
+
+def test_least_step_refuses_empty_and_nan():
+    with pytest.raises(MeasurementError):
+        least_step([])
+    with pytest.raises(MeasurementError):
+        least_step([0.3, float("nan")])
+
+
+# ------------------------------------------------------------------------------
+# Edges of a logic-level trace
+# ------------------------------------------------------------------------------
+
+def pulse_trace():
+    """High until 100 ns, a 2 ns fall, low until 300 ns, a 2 ns rise."""
+    t = np.array([0, 100, 102, 300, 302, 500]) * 1e-9
+    v = np.array([1.2, 1.2, 0.0, 0.0, 1.2, 1.2])
+    return t, v
+
+
+def test_crossing_interpolates_both_directions():
+    t, v = pulse_trace()
+    assert crossing(t, v, 0.6, 0.0, rising=False) == pytest.approx(101e-9)
+    assert crossing(t, v, 0.3, 0.0, rising=False) == pytest.approx(101.5e-9)
+    assert crossing(t, v, 0.12, 150e-9) == pytest.approx(300.2e-9)
+    assert crossing(t, v, 0.6, 150e-9) == pytest.approx(301e-9)
+
+
+def test_crossing_of_a_high_trace_waits_for_its_next_rise():
+    t, v = pulse_trace()
+    assert crossing(t, v, 0.6, 0.0) == pytest.approx(301e-9)
+
+
+def test_crossing_fails_without_an_edge_or_outside_the_record():
+    t, v = pulse_trace()
+    with pytest.raises(MeasurementError, match="no fall"):
+        crossing(t, v, 0.6, 200e-9, rising=False)
+    with pytest.raises(MeasurementError, match="no rise"):
+        crossing(t, v, 1.5, 0.0)
+    with pytest.raises(MeasurementError, match="outside"):
+        crossing(t, v, 0.6, 600e-9)
 
 
 # ------------------------------------------------------------------------------
