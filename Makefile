@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout core-netlist layout-rules layout-plot typ speed blocks crossings rail_start superposition ladder_dc bias_users flow datasheet-plots test check clean
+.PHONY: all logic layout core-netlist layout-rules layout-plot typ speed reference blocks crossings rail_start superposition ladder_dc bias_users flow datasheet-plots test check clean
 
 all: logic
 
@@ -20,6 +20,11 @@ typ: logic core-netlist
 # Whole-circuit simulation speed at typical, recorded and not gated
 speed: logic core-netlist
 	$(PYTHON) -m benches.speed
+
+# Simulator settings against a converged reference at typ, slow_cold and
+# fast, recorded in runs/reference.csv whether or not a setting holds
+reference: logic core-netlist
+	$(PYTHON) -m benches.reference
 
 # Design benches of the blocks at their corners, recorded in runs/
 blocks: logic core-netlist

@@ -1,21 +1,17 @@
 # ------------------------------------------------------------------------------
-# speed.py    whole-circuit simulation speed and option checks
+# speed.py    whole-circuit simulation speed at one setting
 # ------------------------------------------------------------------------------
 """Circuit time per CPU minute of a 40 us test-mode run of the whole circuit
 with a 0.2 Vpp 10 kHz tone at its input.
 
 Usage:
     python3 -m benches.speed [--corner typ] [--options TEXT] [--xtrtol N]
-    python3 -m benches.speed --compare [--options TEXT] [--xtrtol N]
-                             [--corners typ,slow_cold,fast] [--keep-reference]
-                             [--base-xtrtol N]
 
 Each run is one `signoff sim` of a private command bench, so the models and
 the [spice] options are those of signoff/circtrimfilter.toml. --options is
 added to the deck as a later .options card, which overrides the header's.
---compare runs the reference options and the given ones at typ, slow_cold
-and fast, and prints how far vout at the end of p1 moves. --base-xtrtol sets
-the trtol of both runs, for a corner whose operating point needs it.
+How far a setting is from a converged reference is judged by
+benches/reference.py.
 """
 
 import argparse
@@ -43,8 +39,8 @@ CLOCKS = 40
 CODE = 32
 AMPLITUDE = 0.1           # the gain bench's tone, so that vout moves every clock
 EDGE_WINDOW = 40e-9       # a burst after a clock edge
-VOUT_LIMIT = 20e-6        # vout at the end of p1 against the reference options
-COMPARE_CORNERS = ("typ", "slow_cold", "fast")
+TMAX = 20e-9              # largest time step of the tran line
+MINUTES = 60              # signoff's time-out of one run
 
 
 # ------------------------------------------------------------------------------
@@ -91,6 +87,31 @@ def parse_settings(text):
     return method[0].lower(), value
 
 
+TOLERANCE_LINES = {
+    "abstol": r"abstol\s+\(current\)",
+    "chgtol": r"chgtol\s+\(charge\)",
+    "vntol": r"vntol\s+\(voltage\)",
+    "reltol": r"reltol\s+\(current\)",
+}
+
+
+def parse_tolerances(text):
+    """abstol, chgtol, vntol and reltol that ngspice reports with `option`."""
+    values = {}
+    for key, label in TOLERANCE_LINES.items():
+        found = re.findall(rf"^\s*{label}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasurementError(f"log reports {key} {len(found)} times, not once")
+        try:
+            value = float(found[0])
+        except ValueError as error:
+            raise MeasurementError(f"{key} '{found[0]}' is not a number") from error
+        if not math.isfinite(value) or value <= 0:
+            raise MeasurementError(f"{key} = {value!r} is not a positive tolerance")
+        values[key] = value
+    return values
+
+
 def child_cpu_seconds(before, after):
     """User plus system time of the children that ended between two getrusage reads."""
     try:
@@ -115,21 +136,31 @@ def edge_share(time, period=PERIOD, window=EDGE_WINDOW):
 # One run, inside signoff
 # ------------------------------------------------------------------------------
 
-def deck_body(options, xtrtol, tstop):
+def deck_body(options, xtrtol, tstop, tmax=TMAX):
     cards = f".options {options}\n" if options else ""
     trtol = f"set xtrtol={xtrtol}\n" if xtrtol else ""
     return f"""{cards}
 .control
 set num_threads=1
-{trtol}save v(vout)
-tran 5n {tstop} 0 20n
+{trtol}save v(vout) v(vref)
+tran 5n {tstop} 0 {tmax:g}
 rusage accept rejected traniter
 option
 set wr_singlescale
 set wr_vecnames
-wrdata speed.txt v(vout)
+wrdata speed.txt v(vout) v(vref)
 .endc
 """
+
+
+def stop_reason(text):
+    """The line of an ngspice log that says why the run stopped, if any."""
+    found = FAILURE.search(text)
+    if not found:
+        return None
+    start = text.rfind("\n", 0, found.start()) + 1
+    end = text.find("\n", found.end())
+    return text[start:end if end >= 0 else len(text)].strip()
 
 
 def measure(args):
@@ -139,7 +170,7 @@ def measure(args):
               "ten": 1, "code": CODE, "amp": AMPLITUDE, "ftone": 10e3, "t_tone": 0}
     deck = corner.folder / "speed.sp"
     write_deck(deck, corner, "circtrimfilter whole circuit, simulation speed", values,
-               deck_body(args.options, args.xtrtol, tstop))
+               deck_body(args.options, args.xtrtol, tstop, args.tmax))
 
     log = deck.with_suffix(".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -148,40 +179,45 @@ def measure(args):
                               stdout=out, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log.read_text()
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exit {done.returncode}, see {log}")
-    bad = FAILURE.search(text)
-    if bad:
-        raise SimulationError(f"'{bad.group(0).strip()}' in {log}")
+    reason = stop_reason(text)
+    if done.returncode != 0 or reason:
+        raise SimulationError(f"ngspice exit {done.returncode}, '{reason}' in {log}")
 
     cpu = child_cpu_seconds(before, after)
     counts = parse_rusage(text)
     method, trtol = parse_settings(text)
+    tolerances = parse_tolerances(text)
     record = read_wrdata(corner.folder / "speed.txt")
     if record["time"][-1] < tstop * (1 - 1e-6):
         raise MeasurementError(f"record ends at {record['time'][-1]:g} s, before {tstop:g} s")
     instants, vout = held(record, "v(vout)", 0, CLOCKS)
+    _, vref = held(record, "v(vref)", 0, CLOCKS)
 
     result = {
         "corner": corner.name,
         "options": args.options or "",
         "xtrtol": args.xtrtol,
+        "tmax": args.tmax,
         "method": method,
         "trtol": trtol,
+        **tolerances,
         "cpu_s": cpu,
         "circuit_us_per_cpu_minute": tstop * 1e6 / (cpu / 60),
         "accepted_points": counts["accepted"],
         "rejected_points": counts["rejected"],
         "iterations": counts["iterations"],
         "points_per_clock": counts["accepted"] / CLOCKS,
+        "rejected_per_clock": counts["rejected"] / CLOCKS,
         "iterations_per_clock": counts["iterations"] / CLOCKS,
         "edge_share_pct": 100 * edge_share(record["time"]),
         "held_time": instants.tolist(),
         "held_vout": vout.tolist(),
+        "held_vref": vref.tolist(),
     }
     Path(args.result).write_text(json.dumps(result, indent=1))
     for key in ("circuit_us_per_cpu_minute", "cpu_s", "accepted_points", "rejected_points",
-                "points_per_clock", "iterations_per_clock", "edge_share_pct", "trtol"):
+                "points_per_clock", "rejected_per_clock", "iterations_per_clock",
+                "edge_share_pct", "trtol", "reltol"):
         print(f"{key} = {result[key]:.6g}")
 
 
@@ -189,16 +225,38 @@ def measure(args):
 # Runs through signoff
 # ------------------------------------------------------------------------------
 
-def label_of(options, xtrtol):
-    if not options and not xtrtol:
-        return "reference"
+def label_of(options, xtrtol, tmax=TMAX):
+    if not options and not xtrtol and tmax == TMAX:
+        return "project"
     text = f"{options or ''}_xtrtol{xtrtol or 'default'}"
+    if tmax != TMAX:
+        text += f"_tmax{tmax:g}"
     return re.sub(r"[^A-Za-z0-9.]+", "_", text).strip("_")
 
 
-def signoff_run(corner, options, xtrtol):
-    label = label_of(options, xtrtol)
-    folder = WORK / label
+def bench_config(command, minutes=MINUTES, name="speed"):
+    """A private configuration: the project's, with one command bench."""
+    return ("# written by benches/speed.py\n"
+            f'include = "{CONFIG}"\n\n'
+            "[[bench]]\n"
+            f'name    = "{name}"\n'
+            f"command = {json.dumps(shlex.join(command))}\n"
+            f"minutes = {minutes}\n"
+            f"cell    = {json.dumps(CELLS)}\n")
+
+
+def signoff_sim(config, bench, corner, out):
+    """One signoff sim of a private bench; returns its exit code and output."""
+    done = subprocess.run(
+        ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
+         "-j", "1", "--out", str(out.relative_to(ROOT))],
+        cwd=ROOT, capture_output=True, text=True)
+    return done.returncode, done.stdout + done.stderr
+
+
+def signoff_run(corner, options, xtrtol, tmax=TMAX, work=WORK, minutes=MINUTES):
+    label = label_of(options, xtrtol, tmax)
+    folder = work / label
     folder.mkdir(parents=True, exist_ok=True)
     result = folder / f"{corner}.json"
     result.unlink(missing_ok=True)
@@ -208,68 +266,31 @@ def signoff_run(corner, options, xtrtol):
         command += ["--options", options]
     if xtrtol:
         command += ["--xtrtol", str(xtrtol)]
-    config = folder / "speed.toml"
-    config.write_text(
-        "# written by benches/speed.py\n"
-        f'include = "{CONFIG}"\n\n'
-        "[[bench]]\n"
-        'name    = "speed"\n'
-        f"command = {json.dumps(shlex.join(command))}\n"
-        "minutes = 60\n"
-        f"cell    = {json.dumps(CELLS)}\n")
+    if tmax != TMAX:
+        command += ["--tmax", f"{tmax:g}"]
+    # one file per corner, so that runs of one setting can go at once
+    config = folder / f"speed_{corner}.toml"
+    config.write_text(bench_config(command, minutes))
 
-    done = subprocess.run(
-        ["signoff", "sim", str(config.relative_to(ROOT)), "speed", "--corner", corner,
-         "-j", "1", "--out", str((folder / corner).relative_to(ROOT))],
-        cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0 or not result.is_file():
-        sys.stderr.write(done.stdout + done.stderr)
-        raise SimulationError(f"speed run {label} at {corner} failed, see {folder / corner}")
+    code, output = signoff_sim(config, "speed", corner, folder / corner)
+    (folder / f"{corner}.log").write_text(output)
+    if code != 0 or not result.is_file():
+        log = folder / corner / "spec" / "speed" / corner / "speed.log"
+        reason = stop_reason(log.read_text()) if log.is_file() else None
+        raise SimulationError(f"speed run {label} at {corner}: signoff sim exit {code}"
+                              + (f", '{reason}'" if reason else "")
+                              + f", see {log if log.is_file() else folder / corner}")
     return json.loads(result.read_text())
 
 
 def show(run):
-    print(f"{run['corner']:<10} {run['method']:<12} trtol {run['trtol']:<4g} "
+    print(f"{run['corner']:<10} {run['method']:<12} reltol {run['reltol']:<6g} "
+          f"trtol {run['trtol']:<4g} "
           f"{run['circuit_us_per_cpu_minute']:7.2f} us/CPU min  "
           f"{run['cpu_s']:7.1f} s  {run['points_per_clock']:6.1f} points/clock  "
-          f"accepted {run['accepted_points']}  rejected {run['rejected_points']}  "
+          f"{run['rejected_per_clock']:6.1f} rejected/clock  "
           f"{run['iterations_per_clock']:6.1f} iterations/clock  "
           f"{run['edge_share_pct']:4.1f} % near edges")
-
-
-def compare(options, xtrtol, corners, keep_reference, base_xtrtol=None):
-    if not options and not xtrtol:
-        raise SystemExit("--compare needs --options or --xtrtol")
-    reference_label = label_of(None, base_xtrtol)
-    worst = 0.0
-    failed = []
-    for corner in corners:
-        stored = WORK / reference_label / f"{corner}.json"
-        if keep_reference and stored.is_file():
-            reference = json.loads(stored.read_text())
-        else:
-            reference = signoff_run(corner, None, base_xtrtol)
-        show(reference)
-        try:
-            candidate = signoff_run(corner, options, xtrtol or base_xtrtol)
-        except SimulationError as error:
-            print(f"{corner:<10} candidate run failed: {error}")
-            failed.append(corner)
-            continue
-        show(candidate)
-        if reference["held_time"] != candidate["held_time"]:
-            raise MeasurementError("the two runs hold vout at different instants")
-        difference = np.abs(np.subtract(candidate["held_vout"], reference["held_vout"]))
-        clock = int(np.argmax(difference))
-        ratio = reference["iterations_per_clock"] / candidate["iterations_per_clock"]
-        print(f"{corner:<10} vout at end of p1: max difference {difference[clock] * 1e6:.2f} uV "
-              f"(clock {clock}), mean {np.mean(difference) * 1e6:.2f} uV, "
-              f"{ratio:.2f} times fewer iterations")
-        worst = max(worst, float(difference[clock]))
-    verdict = "within" if worst <= VOUT_LIMIT and not failed else "OUTSIDE"
-    print(f"worst vout difference {worst * 1e6:.2f} uV, {verdict} {VOUT_LIMIT * 1e6:.0f} uV"
-          + (f"; no result at {', '.join(failed)}" if failed else ""))
-    return 0 if verdict == "within" else 1
 
 
 def main():
@@ -277,13 +298,7 @@ def main():
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--options", help="extra .options card, e.g. 'method=trap'")
     parser.add_argument("--xtrtol", type=float, help="trtol with XSPICE present")
-    parser.add_argument("--compare", action="store_true")
-    parser.add_argument("--corners", default=",".join(COMPARE_CORNERS),
-                        help="corners of --compare")
-    parser.add_argument("--keep-reference", action="store_true",
-                        help="reuse stored reference runs in --compare")
-    parser.add_argument("--base-xtrtol", type=int,
-                        help="trtol of both runs of --compare where --xtrtol is not given")
+    parser.add_argument("--tmax", type=float, default=TMAX, help="largest time step, s")
     parser.add_argument("--measure", action="store_true", help=argparse.SUPPRESS)
     parser.add_argument("--result", help=argparse.SUPPRESS)
     args = parser.parse_args()
@@ -291,14 +306,13 @@ def main():
         parser.error("--xtrtol must be positive")
     if args.xtrtol is not None and args.xtrtol == int(args.xtrtol):
         args.xtrtol = int(args.xtrtol)
+    if not 0 < args.tmax <= TMAX:
+        parser.error(f"--tmax must be positive and at most {TMAX:g} s")
 
     if args.measure:
         measure(args)
         return 0
-    if args.compare:
-        return compare(args.options, args.xtrtol, args.corners.split(","),
-                       args.keep_reference, args.base_xtrtol)
-    show(signoff_run(args.corner, args.options, args.xtrtol))
+    show(signoff_run(args.corner, args.options, args.xtrtol, args.tmax))
     return 0
 
 

@@ -7,7 +7,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from benches.speed import child_cpu_seconds, edge_share, parse_rusage, parse_settings
+from benches.speed import (TMAX, child_cpu_seconds, deck_body, edge_share, label_of,
+                           parse_rusage, parse_settings, parse_tolerances, stop_reason)
 from circtrimfilter.measure import MeasurementError
 
 LOG = """\
@@ -18,6 +19,14 @@ Rejected timepoints = 9904
 Integration method summary:
 Integration Method = GEAR
 MaxOrder = 2
+Tolerances (absolute):
+abstol      (current) = 1e-13
+chgtol      (charge)  = 1e-16
+vntol       (voltage) = 1e-07
+pivtol      (pivot)   = 1e-13
+Tolerances (relative):
+reltol      (current) = 1e-05
+pivrel      (pivot)   = 0.001
 Truncation error correction:
 trtol = 1.000000
 """
@@ -87,6 +96,55 @@ def test_settings_missing_or_garbled_fail():
         parse_settings(LOG.replace("Integration Method = GEAR\n", ""))
 
 
+def test_tolerances_known_answer():
+    assert parse_tolerances(LOG) == {"abstol": 1e-13, "chgtol": 1e-16, "vntol": 1e-7,
+                                     "reltol": 1e-5}
+
+
+def test_tolerances_not_taken_from_pivot_lines():
+    text = LOG.replace("reltol      (current) = 1e-05\n", "")
+    with pytest.raises(MeasurementError, match="reltol"):
+        parse_tolerances(text)
+
+
+@pytest.mark.parametrize("garbled", ["= small", "= 0", "= -1e-6", "=", "= nan"])
+def test_tolerances_garbled_fail(garbled):
+    text = LOG.replace("(voltage) = 1e-07", f"(voltage) {garbled}")
+    assert text != LOG
+    with pytest.raises(MeasurementError):
+        parse_tolerances(text)
+
+
+def test_tolerances_repeated_fail():
+    with pytest.raises(MeasurementError):
+        parse_tolerances(LOG + "reltol      (current) = 0.001\n")
+
+
+# ------------------------------------------------------------------------------
+# Deck and run folders
+# ------------------------------------------------------------------------------
+
+def test_deck_takes_options_trtol_and_step():
+    body = deck_body("method=gear reltol=1e-5", 3, 40e-6, 1e-9)
+    assert body.startswith(".options method=gear reltol=1e-5\n")
+    assert "set xtrtol=3\n" in body
+    assert "\ntran 5n 4e-05 0 1e-09\n" in body
+    assert "wrdata speed.txt v(vout) v(vref)" in body
+
+
+def test_deck_of_the_project_setting_adds_nothing():
+    body = deck_body(None, None, 40e-6)
+    assert ".options" not in body and "xtrtol" not in body
+    assert f"\ntran 5n 4e-05 0 {TMAX:g}\n" in body
+
+
+def test_labels_keep_settings_apart():
+    labels = {label_of(None, None), label_of("method=trap", None), label_of("method=trap", 3),
+              label_of("method=trap", None, 1e-9), label_of("method=gear", None)}
+    assert len(labels) == 5
+    assert label_of(None, None) == "project"
+
+
 # ------------------------------------------------------------------------------
 # Child CPU time
 # ------------------------------------------------------------------------------
@@ -137,3 +195,14 @@ def test_edge_share_known_answer():
 def test_edge_share_missing_record_fails():
     with pytest.raises(MeasurementError):
         edge_share(np.array([1e-9]))
+
+
+# ------------------------------------------------------------------------------
+# Why a run stopped
+# ------------------------------------------------------------------------------
+
+def test_stop_reason_names_the_line():
+    text = (LOG + "doAnalyses: TRAN:  Timestep too small; time = 2.30297e-05, "
+            "timestep = 2.5e-20: cause unrecorded.\ntran simulation(s) aborted\n")
+    assert stop_reason(text).startswith("doAnalyses: TRAN:  Timestep too small; time = 2.3")
+    assert stop_reason(LOG) is None

@@ -1,0 +1,4 @@
+include = "signoff/circtrimfilter.limits.toml"
+
+[library]
+cells = ["bias"]
