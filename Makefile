@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout core-netlist layout-rules layout-plot typ speed reference blocks crossings rail_start superposition ladder_dc bias_users flow datasheet-plots test check clean
+.PHONY: all logic layout core-netlist layout-rules layout-plot typ speed reference offset_check blocks crossings rail_start superposition ladder_dc bias_users flow datasheet-plots test check clean
 
 all: logic
 
@@ -25,6 +25,11 @@ speed: logic core-netlist
 # fast, recorded in runs/reference.csv whether or not a setting holds
 reference: logic core-netlist
 	$(PYTHON) -m benches.reference
+
+# Offset model from a DC trim curve against the offset bench's clocked model,
+# 5 seeds at each corner, recorded in runs/offset_check.csv with the verdict
+offset_check: logic core-netlist
+	$(PYTHON) -m benches.offset_check
 
 # Design benches of the blocks at their corners, recorded in runs/
 blocks: logic core-netlist
@@ -82,13 +87,30 @@ test:
 # Every run of the filter's configuration starts at once (119 runs). The
 # command benches lower their own priority, so typ_run, which the row order
 # of the limits would start last, runs on a core of its own from the start.
+# The other configurations run beside it, each into its own log, which is
+# printed after the filter's; any verdict but a zero exit fails the target.
 JOBS ?= 128
+MAIN_CONFIG := signoff/circtrimfilter.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 
 check: logic core-netlist layout-rules test
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/check
+	@rm -f build/check/*.log build/check/*.rc
+	@for config in $(SIDE_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( $(SIGNOFF) run -j $(JOBS) $$config > build/check/$$name.log 2>&1; \
+	      echo $$? > build/check/$$name.rc ) & \
+	done; \
+	echo "== signoff run $(MAIN_CONFIG)"; \
+	$(SIGNOFF) run -j $(JOBS) $(MAIN_CONFIG); status=$$?; \
+	wait; \
+	for config in $(SIDE_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
-	done
+	    cat build/check/$$name.log; \
+	    test "$$(cat build/check/$$name.rc 2>/dev/null)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Drawn core of opamp_trim

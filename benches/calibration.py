@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.offset_parts import WEIGHT_PLAN, Timing, model_from_record, trim_run
+from benches.offset_parts import Timing, offset_model
 from circtrimfilter.measure import MeasurementError
 from circtrimfilter.model import CODES
 from circtrimfilter.spice import ROOT, SimulationError, corner_from_environment
@@ -186,10 +186,9 @@ def logic_timing(folder):
 def main():
     try:
         corner = corner_from_environment()
-        trim = trim_run(corner, WEIGHT_PLAN)
-        model, _ = model_from_record(trim)
+        model = offset_model(corner)
         result = run_logic(corner.folder, decision_table(model))
-    except (SimulationError, MeasurementError) as error:
+    except (SimulationError, MeasurementError, ValueError) as error:
         print(f"calibration: {error}", file=sys.stderr)
         return 1
 

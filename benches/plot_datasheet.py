@@ -146,9 +146,15 @@ def core_settling(run, png):
         sys.exit(f"missing {path}")
     record = read_wrdata(path)
     time = record["time"]
-    out = record["v(out)"]
+    for name in ("v(out)", "v(out_tg)"):
+        if name not in record:
+            sys.exit(f"{path} holds no {name}")
     figure, axis = plt.subplots(figsize=(6.5, 3.2))
-    axis.plot(time * 1e9, out, color="black", linewidth=0.8)
+    axis.plot(time * 1e9, record["v(out)"], color="black", linewidth=0.8,
+              label="charge packet from a copy of C_B")
+    axis.plot(time * 1e9, record["v(out_tg)"], color="tab:blue", linewidth=0.8,
+              label="charged cap_cmim through transmission gates")
+    axis.legend(fontsize=7, loc="best")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("INT2 output (V)")
     axis.set_title("Extracted opamp_trim in INT2, 0.3 V steps at slow_cold", fontsize=9)

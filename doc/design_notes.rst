@@ -106,6 +106,20 @@ there is about +6 mV up. Lowering it by 30 mV takes settling at slow to
 over +-30 mV. The upper edge at slow_cold is about four sigma of the bias
 diode's own threshold mismatch (1.4 mV for a 4u/2u device).
 
+**q_in below 0.5 at slow_cold once the bench loaded V1 as the filter does.**
+stab_in and settle_in loaded INT1's output in p1 with K5 to vref, but the
+filter connects K5 to V1 only in p2, while INT2 integrates. The extra 0.3 pF
+had held q_in at 0.521 at slow_cold. With only K5's open input switch on V1,
+and with INT1 in p2 benched as well, q_in read 0.497 at slow_cold (spread
+3.95, INT1 in p1) and 0.653 at fast (INT1 in p2), so the row missed (stab_in
+on 2026-12-27, Miller capacitor 42 um square). Q spans 0.16 over both phases
+and the four corners, against the 0.207 of the window, and the Miller
+capacitor moves the whole span. Squares of 40, 39, 38 and 37 um gave Q of
+0.510 to 0.674, 0.517 to 0.686, 0.524 to 0.698 and 0.532 to 0.712 (stab_in
+at the four corners, same day). opamp now has 39 um (2.3 pF), with margins
+of 0.017 and 0.021 to the limits. A narrower span needs the ratio of gm6 to
+gm1 to track over the corners, which this bias does not give (see Open).
+
 **Trim DNL of 2.8, then 0.7 to 1.4 LSB.** Leg current depended on the
 voltage at the top of the leg (DIBL in the saturated top unit, about 3 %
 per 0.1 V at L = 2 um), and the leg tops sat on first-stage nodes that move
@@ -310,6 +324,31 @@ chgtol 1e-12            211.6      not run    not run    2.10 (typ)
 chgtol 1e-13, trtol 2   28.6       not run    not run    1.65 (typ)
 ======================  =========  =========  =========  ====================
 
+**Settings judged against another setting.** The option notes above held
+each change within 20 uV of the project's own setting, which was itself off.
+make reference now runs the 40 us test-mode run at typ, slow_cold and fast
+with gear at reltol 1e-5, vntol 1e-7, abstol 1e-13, chgtol 1e-16, a 1 ns
+largest step and trtol 1, and again with trap at the same tolerances, which
+agreed within 0.54, 1.16 and 0.80 uV. Each setting's vout at the end of p1
+of every clock must lie within 0.1 % of abs(vout - vref) or 0.05 LSB,
+whichever is larger. gear at reltol 1e-4 was 22.5, 6.0 and 58.0 uV off
+(0.26, 0.07 and 0.86 of the bar), trap at reltol 1e-4 16.8, 1.1 and 22.8 uV
+(0.20, 0.02 and 0.30 of the bar) with 477 against 632 points and 2191
+against 2795 iterations per clock at typ, and trap at reltol 2e-4 31.6, 8.5
+and 48.2 uV (up to 0.64 of the bar) with 392 points per clock. trap with
+xtrtol 3 stopped at slow_cold with 'timestep too small' at node vref. The
+configurations use trap at reltol 1e-4 (runs/reference.csv, 2026-12-27 05:26
+to 06:08 UTC, tree efda39c with the changes listed in its header). reltol
+2e-4 holds the bar with less margin, and on the offset bench's 39-clock
+deck of fast, seed 1 it moved the model by up to 0.50 LSB from the same deck
+at trtol 1, against 0.075 LSB at 1e-4, in the same CPU time (90.5 against
+92.2 s, decks run alone on 2026-12-27); the settle benches at slow gave the
+same figures at both. A record first took the LSB from the offset
+bench's model while that bench was being rewritten, and its run stopped at
+slow_cold, so the record takes the LSB from the clocked trim run of make
+superposition. CPU seconds of identical runs varied from 128 to 177 s on the
+shared machine, so the record ranks settings by Newton iterations.
+
 **The clock generator sets the time step.** The generator alone, with 150
 fF on each phase, took 411 points, 145 rejected points and 1993 iterations
 per clock at typ, as many as the whole trim run, and without its eight
@@ -356,9 +395,55 @@ superposition, started together on 2026-12-26, each drew opamp_trim into
 build/layout/opamp_trim.gds first, because the layout target runs every
 time; Magic could not remove the other run's backup file. An XOR of every
 layer against a fresh drawing found the GDS left afterwards the same, and
-both records matched the earlier ones to every digit. The fix is the
-README's rule of one such target at a time; the ladder DC bench needs no
-drawing and does not depend on the layout target.
+both records matched the earlier ones to every digit. The GDS and the
+merged netlist are now files made from their sources, so a target draws
+only where a source is newer, and ``.DELETE_ON_ERROR`` removes a file left
+half written. On 2026-12-27 make crossings alone (06:54 UTC) and make -j2
+crossings superposition (07:36 UTC for the crossings, 08:03 UTC for the
+sweep) wrote the same runs/crossings.csv, and make superposition alone (10:00
+UTC) the same runs/superposition.csv, apart from the time in their first
+lines.
+
+**K5 on V1 in the p1 benches.** See the op amp note on q_in above. Each
+stab bench now holds both phases of its integrator as separate copies, every
+op amp with its own bias block, with the open switches and wire loads of
+biquad.spice. INT1 in p2 drives K5 into a real INT2 and INT2 in p1 holds
+vout into the converter, the comparator and K6's open switch.
+
+**Settling step short at wcs capacitors.** The settle benches sized their
+charge from the nominal C_A + K4 and C_B, so at the wcs corners the output
+step was about 0.27 V. A copy of the feedback capacitors, driven by a 10 ns
+ramp, now sets the charge, and its current is copied into the summing node,
+so the charge follows the corner's own capacitance. Both cases carry 1 %
+more charge than C times the step, because the loop's finite gain loses 0.1
+to 0.6 %, and the post script fails a step under the row's 0.3 V.
+
+**Wrong-way kick of a charge dumped through a transmission gate.** The
+second settle case dumps the same charge from a charged cap_cmim through
+tgates of the product's size, switched by the real clock generator. The
+charge arrives within a nanosecond and first throws the output 0.2 to 0.3 V
+the wrong way through the feedback capacitor, so this case sets both settle
+rows at slow. A dumping capacitor sized for 0.40 V gave 344.6 ns on
+settle_out at slow; the smallest that the 1.08 V supply allows (0.45 V)
+gave 332.1 ns. Its 0.92 pF (INT1) and 0.77 pF (INT2) lower the feedback
+factor below the product's 0.30 pF units, so the case errs slow. Each step is
+timed from a tenth of the early phase's rise, because timing it from the
+late phase's mid-supply crossing put part of the kick before the start.
+
+**ngspice control blocks.** In a ``let``, ``<`` is an output redirect, so
+comparisons use ``lt`` and ``gt``. ``meas avg`` with ``to=`` past the end of
+the run stops silently at the end, and a failed ``meas`` keeps the vector's
+old value, so the power deck starts every window from a value its checks
+refuse. ``alter vname dc = value`` is accepted and does nothing, while
+``alter vname = value`` works.
+
+**Power measured before the comparator ran.** The power bench averaged 10
+to 20 us, before the first auto-zero, and took the latch's start-up
+current. It now runs to 470 us and averages the second decision slot (two
+falls of strobe, 64 us, with az's rise inside) and 16 clocks from 1 us
+after done rises; the row takes the larger. At typical the slot gave 104.03
+uW and the window after done 104.19 uW (power bench on 2026-12-27, before
+the Miller capacitor of opamp was changed).
 
 6 Offset model and calibration
 ------------------------------
@@ -369,7 +454,10 @@ current into offset along a curve that bends by a few per cent at the range
 ends. The model now fits a cubic in the steered sum to 16 codes of one
 clocked run (each bit from both ends, and the half cell either side of the
 middle). Its residual is 0.01 LSB, and a sweep of all 64 codes at typical
-differs from it by at most 0.025 LSB (runs/superposition.csv).
+differed from it by at most 0.025 LSB at the time; under trap at reltol
+1e-4 with opamp's 2.3 pF Miller capacitor the sweep differs by up to 0.074
+LSB at typ and 0.12 LSB at fast (runs/superposition.csv, 2026-12-27 10:00
+UTC).
 
 **Offset runs stopped at slow_cold.** The comparator deck of the offset bench
 stopped with 'timestep too small' at vref at the latch strobe, and one trim
@@ -380,7 +468,8 @@ does, and a deck that still stops this way is run once more with
 stopped at the latch's firing (seeds 11 and 17), and both ran through with
 vref behind the top cell's 50 Ohm, where two other seeds stop. The bench
 now tries 50 Ohm after 1 kOhm before a seed counts as failed; seed 11 then
-gave -0.017 mV, and seed 1 kept its 0.002 mV.
+gave -0.017 mV, and seed 1 kept its 0.002 mV. Both fallbacks have since gone
+(see Timestep too small at vref, below).
 
 **Ladder DNL still above 0.25 LSB (attempt 2).** Over the 20 seeds of the
 first full sign-off run of this design the worst DNL was 0.20 LSB at typ,
@@ -443,7 +532,122 @@ the first runs, against the plan's one minute, because the 39-clock trim run
 spends about 3 s a clock in the clock-edge bursts. The bench prints its CPU
 time per seed; with the extracted core, the clean-clone CI run of commit
 fafe262 printed 120 to 544 CPU s a seed, 12320 s over the 80 seeds, still
-over the budget (``ci_time`` in ``signoff/pending``).
+over the budget (``ci_time`` in ``signoff/pending``). Under trap at reltol
+1e-4, with the comparator behind INT2, the 80 seeds took 116 to 181 CPU s
+each, 11365 s in all (offset bench on the working tree after 243a980, 2026-12-27, 66 seeds
+at 07:19 UTC and the 20 of fast at 09:27 UTC); ``offset_cpu`` in
+``signoff/pending``.
+
+**Offset model from a DC trim curve (not adopted).** A cheaper model takes
+the trim curve from a deck built from the seed's own trim deck, with the
+clock stopped in p1 and both integrators held, so that INT2's op amp follows
+vref with its own offset while the 16 points of the trim plan step through
+one transient. A 20-clock run with the real clock generator then gives
+INT2's clocked offset at codes 0, 63 and 32 and INT1's settled value, and a
+quadratic through those three codes places the DC curve. The clocked offset
+is 8.3 to 10.1 % larger than the follower offset, as the capacitance on
+K5's switched plate, charged to the summing node's offset in every p2, would
+make it, and bends away from it by up to 0.06 LSB over the range. Over 5
+seeds at each of the four corners (make offset_check, runs/offset_check.csv,
+2026-12-27 07:16 UTC, tree 243a980 with the offset bench's changes) the two
+models differed by up to 0.19 LSB (slow, seed 2, code 63), over the 0.1 LSB
+allowed, and the best code differed at fast, seed 3 (26 against 27), so the
+offset bench keeps the 39-clock model. The DC model and its short run cost
+75 to 123 CPU s a seed against 102 to 152 s for the 39-clock run. An earlier
+version of the decks came closest (0.105 LSB worst, every best code equal,
+comparison of 05:05 UTC the same day).
+
+**Clocked offsets read before the trim settles.** The same comparison ran
+the 16 points once more, reading each code only in its second clock after
+the load. On the same devices that run puts the 39-clock model 0.049 to
+0.132 LSB from it at every seed (worst at slow) and the DC model within
+0.053 LSB. The 39-clock run reads each code in the clock right after its
+load, most of them after a full-scale step, 0.45 us after the load, while
+the trim ladder is still settling, and divides the follower's offset error
+at that instant by K5. The short run therefore reads only the last clock of
+each segment. The offset bench and every user of its model still read the
+first; a run that reads the second took 146 to 184 CPU s a seed against 102
+to 152, which CI has no room for. Open (``offset_accuracy`` in
+``signoff/pending``).
+
+**INT1's settled value at trtol 7.** The offset decks have no XSPICE, so
+ngspice keeps trtol at its default of 7, where every whole-circuit deck runs
+at 1. Against a converged run (gear, reltol 1e-5, trtol 1, 1 ns largest
+step) of the 20-clock run at seed 1, INT1's settled value came out 0.07 LSB
+off at typ, 0.002 at slow_cold and 0.12 at fast (offset_check --reference,
+2026-12-27 06:23 UTC). The 39-clock trim deck of fast, seed 1 at trtol 1
+moved INT1's settled value by 0.075 LSB and the model by at most 0.075 LSB,
+with the same best code, and took 141 against 92.2 CPU s (2026-12-27, decks
+run alone). The offset bench stays at trtol 7 for CI's time, and its error
+stands in ``offset_accuracy``.
+
+**Operating points stepped in a transient.** Stepping the 64 codes with one
+``op`` each took 407 s at typ (seed 1), each op going through gmin stepping,
+source stepping and a transient operating point, because the comparator's
+storage nodes float while az is low. With az high each op still needed
+dynamic gmin stepping (1.7 s), and a DC sweep of a code decoded by B
+sources needed it at every point. A transient that holds each code for 1 us
+and reads it at 0.95 us gives the same offsets within 3.4 uV, 16 codes in
+8 s.
+
+**Each seed's decks draw the same devices.** The kit draws every device's
+samples with agauss as the netlist expands, from the sequence that
+``.option seed`` starts, so decks with the same instances in the same order
+draw the same devices whatever their sources, and a deck with other
+instances (the comparator deck of the first offset bench) draws other ones.
+The trim decks and the comparator deck of a seed place the circuit's
+devices in one order and differ in their sources and bench elements only.
+Each lists every MOS device's delvto, factuo, w and l and every capacitor's
+value with ``show`` after its analysis, and the bench fails when two lists
+differ in any device below the top level; the rppd samples are not listed
+but come from the same sequence.
+
+**Comparator offset behind INT2.** The comparator deck is now the seed's own
+circuit behind the top cell's 50 Ohm reference, with vout held by
+opamp_trim with C_B in p1 and loaded by the converter, the comparator and a
+copy of the K6 branch. The clock is stopped in p1 except for one clock
+inside each auto-zero, in which INT1, held as a follower of its own
+reference stepped by a chosen amount, moves vout through K5. One transient
+makes seven decisions with the logic's az and strobe timing and stops before
+each of those clocks, where the control block bisects the held level from
+the decisions so far; a transient per decision spent 2 s on each operating
+point. The clock first coincided with az rising, and vout then landed 80 uV
+off in one decision of nine (an az edge within a nanosecond of a phase
+edge), so the clock now sits inside the auto-zero. The hold drifts with the
+summing node's leakage (-10.6 uV/us at slow, seed 1), so the level is read
+200 ns after the strobe edge, before the latch fires. Over the 80 seeds of
+the four corners the final bracket was 9.9 to 22.2 uV and the deck took 27
+to 46 CPU s a seed, against 16 s for the deck it replaces. At
+slow_cold with nominal devices, so that both decks simulate the same
+devices, the old deck (the comparator alone, vref behind 1 kOhm, its input
+from a source through 1 kOhm) gave -0.0024 mV and the new one -0.0028 mV
+with a bracket of 18.5 uV (offset bench of commit 243a980 and of the
+working tree after it, 2026-12-27 09:30 UTC).
+
+**Timestep too small at vref.** In the first comparison run six decks of 20
+seed-corners stopped with 'timestep too small' naming vref: the 20-clock
+run at typ, seed 3 (14.52 us, the p2 edge of clock 14), the 39-clock run at
+slow_cold, seed 5 (19.03 us), and the comparator deck at typ seed 5,
+slow_cold seeds 3 and 4 and fast seed 3, each at a strobe edge or a latch
+firing. A wire load of 60 fF, 100 fF or 1 pF on vref in place of 30 fF,
+method gear, trtol 1 and itl4 100 each moved the stops or left some in
+place. With all nodes saved, the last accepted step before the stop at typ,
+seed 3 was 3.9 ns long and landed on the clock generator's ramp tripping its
+NAND gate, and at fast, seed 3 a 57 ns step landed on the latch's delay ramp
+tripping its inverter; Newton then failed at every shorter step down to the
+limit. vref is the node where the residual was largest, not the cause. A
+source that drives nothing now puts breakpoints every 3 ns from 6 to 36 ns
+after every clock edge and every 10 ns from 150 to 450 ns after every strobe
+edge; all six decks then ran through, and so did the 20 seed-corners of the
+comparison and the 80 of the offset bench. The 39-clock deck of fast, seed
+1 took 92 CPU s with the breakpoints and 95 s without, and its model moved
+by 0.02 LSB. No file in circuit/ was changed; a slow ramp into a logic gate
+is the circuit's, and a sharper trip (a Schmitt input, or a shorter ramp)
+is open.
+
+**Fallbacks removed.** The offset bench's retry at trtol 1 and its
+comparator deck's second resistor are gone, and run() runs every deck once.
+No bench keeps a fallback, so none prints a count of fallbacks taken.
 
 **Bracket at slow_cold (attempt 2, met).** The first circuit read +5.0 mV at
 code 35 and +7.4 mV at code 37 at slow_cold, both above vref, because the
@@ -537,6 +741,14 @@ the 20 % window, so a reference whose diode drain is held at the middle of
 the drain range (about 0.375 V) would put 16u/8u users within about 9 %.
 That needs a loop on the reference diode and longer tails in every block,
 and is not built. The budget is not met as written.
+
+**Pole spread over the corners.** The pole spread of each op amp moves by
+a factor of about 1.5 from fast to slow_cold and by another 1.2 between the
+two phases of its integrator, so the closed-loop Q spans about 0.17 of the
+0.207 that the rows allow. gm1 of the weak-inversion input pair and gm6 of
+the second stage follow temperature and process differently. The margin
+aim of finding SR8, Q between 0.53 and 0.68, is not met by INT1's op amp (0.517 to
+0.686) and needs a bias in which the two track.
 
 **Latch offset not stored.** Auto-zero stores the preamplifier's offset
 only; the latch's own offset is divided by the preamplifier gain of 33 to 59.

@@ -182,11 +182,11 @@ the test or run that covers it.
      - 91 % of the whole circuit's timepoints fell in clock-edge bursts.
      - high
      - Clock generator with fewer gates in series per edge, then simulator
-       options shown within 20 uV of vout.
+       options judged against a converged reference (SR4).
      - ``make speed``; clkgen bench at every corner and the crossings. The
-       new generator gives 1.11 times fewer iterations; no option change
-       kept vout within 20 uV at all three corners, and 40 us per CPU
-       minute is not reached (``speed`` in ``signoff/pending``).
+       new generator gives 1.11 times fewer iterations and trap 1.27 times
+       fewer than gear (``make reference``); 40 us per CPU minute is not
+       reached (``speed`` in ``signoff/pending``).
    * - LR8
      - vout stepped by up to 1.25 LSB after done.
      - medium
@@ -214,3 +214,116 @@ the test or run that covers it.
      - Test-mode decision 90 clocks after a code is loaded; model held to
        the whole circuit within 0.25 LSB.
      - trim_bracket row at four corners; gain bench's dc_minus_model_lsb.
+
+4 Findings of the review of the signed-off circuit
+--------------------------------------------------
+
+The circuit that first passed sign-off was reviewed as netlists and benches,
+and its simulation cost was measured against a converged reference. The
+table below lists each finding with its repair and the test or run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 26 8 26 30
+
+   * - Name
+     - Failing case
+     - Severity
+     - Repair
+     - Test or run
+   * - SR1
+     - The settle benches sized their charge from the nominal capacitance,
+       so the step was about 0.27 V at the wcs corners, and the charge
+       arrived over 10 ns.
+     - medium
+     - The charge follows a copy of the feedback capacitors at the corner,
+       and a second case dumps it from a charged cap_cmim through tgates of
+       the product's size on the real clock generator. The rows take the
+       worse case.
+     - settle_in, settle_out and the drawn core's settle_out print each
+       case and step_v, the smallest output step; the project's rows
+       settle_in_step and settle_out_step hold it at 0.3 V or more at the
+       four corners.
+   * - SR2
+     - The offset bench's comparator sat behind 1 kOhm and a source, with a
+       second deck behind 50 Ohm when the first stopped.
+     - medium
+     - The comparator deck is the seed's own circuit behind the top cell's
+       50 Ohm reference: opamp_trim holds vout with C_B in p1 into the
+       converter, the comparator and K6's open switch, and one clock inside
+       each auto-zero moves vout through K5. One transient makes seven
+       decisions with the logic's timing; there is no second deck.
+     - Offset bench over 20 seeds at the four corners with this deck (80 of
+       80 ran through on 2026-12-27); a comparison of the old and new deck
+       at slow_cold with nominal devices in the design notes (Offset model
+       and calibration).
+   * - SR3
+     - The CI time was stated against an aim of 45 minutes.
+     - low
+     - Stated against the specification's 30 minutes.
+     - ``ci_time`` in ``signoff/pending``, with the measured time and what
+       sets it.
+   * - SR4
+     - Simulator settings were held within 20 uV of the project's own
+       setting, which was itself 24 to 58 uV off.
+     - high
+     - Each setting is judged against gear at tight tolerances, checked by
+       trap at the same tolerances. trap at reltol 1e-4 holds the bar at
+       typ, slow_cold and fast and is used.
+     - ``make reference`` records every setting's worst error, points,
+       rejected points and iterations per clock in ``runs/reference.csv``.
+   * - SR5
+     - The offset bench took about 280 of CI's 690 CPU minutes.
+     - high
+     - A DC trim curve placed on a 20-clock clocked run was built and
+       compared with the 39-clock model. It missed the 0.1 LSB allowed
+       (0.19 LSB worst, one best code different), so the 39-clock bench
+       stays; under trap it takes 115 to 181 CPU s a seed.
+     - ``make offset_check`` (``runs/offset_check.csv``, 5 seeds at each
+       corner); the offset bench prints cpu_s, cpu_model_s and
+       cpu_comparator_s per seed. The aim of 60 s is not met
+       (``offset_cpu`` in ``signoff/pending``).
+   * - SR6
+     - Each stab bench covered one phase of its integrator.
+     - low
+     - Each bench holds both phases as separate copies and prints the phase
+       with less margin. Benching INT1 with K5 off V1 in p1, as the filter
+       has it, showed q_in at 0.497 at slow_cold, so opamp's Miller
+       capacitor went from 2.7 to 2.3 pF.
+     - q_in, q_out, spread_in and spread_out at the four corners, each
+       phase printed beside the worse.
+   * - SR7
+     - The power bench averaged a window before the first auto-zero.
+     - low
+     - Averages over the second decision slot and over 16 clocks after
+       done; the row takes the larger.
+     - power row.
+   * - SR8
+     - q_in at 0.521 and noise at 3.5 % inside their limits.
+     - medium
+     - Not repaired here. opamp's Miller capacitor now centres Q in its
+       window (0.517 to 0.686 over both phases and the corners), which
+       leaves the aim of 0.53 to 0.68 open.
+     - stab and noise rows at four corners; the aims stand in
+       ``signoff/pending`` (``margin_q``, ``margin_noise``).
+   * - SR9
+     - Decks retried at other trtol or another reference resistor after
+       'timestep too small'.
+     - medium
+     - run() runs a deck once and fails on any stop; the offset bench's
+       retry at trtol 1 and its second comparator deck are gone. The stops
+       (six decks of 20 seed-corners, naming vref) came from long time
+       steps landing on the slow ramps of the clock generator and the
+       latch; the offset decks put breakpoints through those windows. No
+       circuit file was changed for it.
+     - tests/test_benches.py (a deck that stops fails after one run); every
+       deck in CI runs once. No bench keeps a fallback, so none prints a
+       count of them.
+   * - SR10
+     - Every target that simulated the core drew it again into one GDS.
+     - low
+     - The GDS and the merged netlist are file targets of their sources.
+     - ``make -j2 crossings superposition`` gave the same
+       ``runs/crossings.csv`` and ``runs/superposition.csv`` as each target
+       alone (2026-12-27, design notes, Benches and flow).

@@ -188,15 +188,17 @@ UTC) went on. `make rail_start`, started at
 06:06 UTC, ran the whole calibration at typical from V1 at vdd and vout at
 ground, with the extracted core: done came at clock 442.75 on code 28, the
 model's code at typical, with vout 0.053 mV from vref when settled and 0.048
-mV at the first p1 after done (`runs/rail_start.csv`, 31 minutes). `make
-crossings`, at 06:26 UTC, ran the shortest bench of each block at four
-crossing corners (ss at -20 C with typical passives, ff at 85 C and 1.08 V,
-ss with bcs passives, ff with wcs passives): all 40 benches gave their
-figures and every row held (`runs/crossings.csv`). `make superposition`, at
-06:26 UTC, found the 64 codes within 0.07 LSB of the leg weights at every
-corner (`runs/superposition.csv`, 39 minutes). These two were started
-together, so both drew the core at once; the GDS left afterwards was
-compared with a fresh drawing by an XOR of every layer and was the same. The
+mV at the first p1 after done (`runs/rail_start.csv`, 31 minutes). On 2026-12-27, on the working tree after commit 243a980
+(trap at reltol 1e-4, opamp's 2.3 pF Miller capacitor), `make crossings`
+at 06:54 UTC ran the shortest bench of each block at four crossing corners
+(ss at -20 C with typical passives, ff at 85 C and 1.08 V, ss with bcs
+passives, ff with wcs passives): all 40 benches gave their figures and
+every row held, with q_in 0.552 to 0.678, q_out 0.551 to 0.670, settle_in
+at most 207.8 ns and settle_out at most 287.6 ns (`runs/crossings.csv`).
+`make superposition` at 10:00 UTC found the 64 codes within 0.074 LSB of
+the leg weights at typ and 0.12 LSB at fast (`runs/superposition.csv`).
+`make -j2 crossings superposition`, whose records were written at 07:36 and
+08:03 UTC, gave the same two records. The
 command of `make blocks` (`python3 -m benches.record`), at 06:37 UTC, ran
 the design benches of the leaf blocks at their corners: all 22 benches gave
 their figures (`runs/block_benches.csv`).
@@ -249,6 +251,8 @@ The set-up commands are these.
 | `make layout` | draws opamp_trim in Magic into `build/layout/opamp_trim.gds`; `make layout-rules` measures LU.b and the wide-line spacing rules on it |
 | `make core-netlist` | extracts the drawn core with `signoff extract` and writes it with parallel fingers merged into `build/layout/opamp_trim.spice`, the netlist that every simulation of the filter uses |
 | `make speed` | a 40 us test-mode run of the whole circuit at typical; prints circuit time per CPU minute and timepoints per clock |
+| `make reference` | the same run at typ, slow_cold and fast under converged settings and under each candidate setting; prints each setting's worst vout error at the end of p1 against the bar, with timepoints and Newton iterations per clock, into `runs/reference.csv` |
+| `make offset_check` | the offset model from a DC trim curve against the offset bench's clocked model, 5 seeds at each corner, into `runs/offset_check.csv` with the verdict |
 | `make blocks` | the design benches of the leaf blocks at their corners, into `runs/block_benches.csv` |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, into `runs/crossings.csv` |
 | `make rail_start` | the whole calibration at typical with V1 at vdd and vout at ground, into `runs/rail_start.csv` |
@@ -256,9 +260,9 @@ The set-up commands are these.
 | `make ladder_dc` | the trim ladder's DNL from its DC leg currents at the four corners, nominal and over 20 seeds, into `runs/ladder_dc.csv` |
 | `make bias_users` | a bias line's users of three kinds (as built, longer, cascoded) at 0.15 V and 0.6 V of drain at the four corners and the crossings, into `runs/bias_users.txt` |
 
-Every target that simulates the core draws it again into the same GDS
-first, so run one such target at a time; two at once draw over each other's
-file.
+The GDS and the merged netlist of the drawn core are files made from their
+sources, so targets that run at once share one drawing (`make -j2 crossings
+superposition` gives the same records as each target alone).
 
 `make -C logic test` runs the Icarus reset test and the cocotb testbench of
 cal_logic, and `make flow` takes cal_logic through the OpenROAD flow and
