@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -23,20 +24,24 @@ def main():
     ftone = condition("ftone")
     code = int(condition("code"))
 
-    # Model from the op amps in their integrators at this corner
-    caps = capacitors()
-    int1 = measure(corner, INT1, caps, transfer=False)
-    int2 = measure(corner, INT2, caps, transfer=False)
-    model_db = float(gain_real_db(ftone, caps, int1.integrator, int2.integrator))
-
-    # Whole circuit in test mode at the code
+    # Whole circuit in test mode at the code, and the offset model beside it
     start_clock = math.ceil((RELEASE + SETTLE) / PERIOD)
     # one sample more than the window's clocks, so the last one closes it
     count = round(PERIODS / ftone / PERIOD) + 1
     tstop = (start_clock + count + 1) * PERIOD
-    record = whole_run(corner, "gain", {"ten": 1, "code": code, "amp": AMPLITUDE,
-                                        "ftone": ftone}, tstop,
-                       ["v(vout)", "v(vin_s)", "v(vref)"])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        whole = pool.submit(whole_run, corner, "gain", {"ten": 1, "code": code,
+                                                        "amp": AMPLITUDE, "ftone": ftone},
+                            tstop, ["v(vout)", "v(vin_s)", "v(vref)"])
+        offsets = pool.submit(offset_model, corner)
+
+        # Model from the op amps in their integrators at this corner
+        caps = capacitors()
+        int1 = measure(corner, INT1, caps, transfer=False)
+        int2 = measure(corner, INT2, caps, transfer=False)
+        model_db = float(gain_real_db(ftone, caps, int1.integrator, int2.integrator))
+        record = whole.result()
+        model = offsets.result()
     t_start = start_clock * PERIOD
     instants, vout = held(record, "v(vout)", start_clock, count)
     _, vref = held(record, "v(vref)", start_clock, count)
@@ -46,7 +51,6 @@ def main():
     dc_output = fit_out.dc - float(np.mean(vref))
 
     # Offset model at the same code
-    model = offset_model(corner)
     model_offset = model.output(code)
     lsb = model.step_per_code()
 

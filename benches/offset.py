@@ -9,7 +9,7 @@ from benches.calibration import decision_table, logic_timing, run_logic
 from benches.offset_parts import WEIGHT_PLAN, clocked_run, comparator_offset, model_from_record
 from circtrimfilter.measure import MeasurementError
 from circtrimfilter.model import CODES, MIDDLE_CODE, linearity
-from circtrimfilter.spice import SimulationError, corner_from_environment
+from circtrimfilter.spice import SimulationError, corner_from_environment, yield_slots
 
 # printed as the calibrated offset when the search ends on a range end, where
 # the true offset may lie beyond what the trim can reach
@@ -23,6 +23,9 @@ def cpu_seconds():
 
 
 def main():
+    # 80 seeds of this bench share the machine with the longer runs of gain
+    # and trim_flip, which take free slots first
+    yield_slots()
     try:
         corner = corner_from_environment()
         timing = logic_timing(corner.folder)

@@ -423,10 +423,10 @@ def trim_drive(parts, vdd, release=RELEASE):
                  extra=marks([(edge, CLOCK_MARKS) for edge in edges]))
 
 
-def trim_deck(corner, parts, name, options="", tmax=20e-9, release=RELEASE):
-    text = circuit_text(corner)
-    tstop = (run_clocks(parts) + 1) * PERIOD
-    body = bench_circuit(text, trim_drive(parts, corner.vdd, release))
+def recorded_deck(corner, drive, tstop, name, title, options, tmax):
+    """A deck of the bench circuit that records V1, vout and vref in name.txt
+    and lists its devices."""
+    body = bench_circuit(circuit_text(corner), drive)
     body += f"""
 {options}
 .control
@@ -440,9 +440,14 @@ wrdata {name}.txt v(v1) v(vout) v(vref)
 .endc
 """
     deck = corner.folder / f"{name}.sp"
-    write_deck(deck, corner, f"INT1 and INT2 with their loads, {len(parts)} trim codes",
-               {}, body, levels=LEVEL_FILES, harness=False)
+    write_deck(deck, corner, title, {}, body, levels=LEVEL_FILES, harness=False)
     return deck
+
+
+def trim_deck(corner, parts, name, options="", tmax=20e-9, release=RELEASE):
+    return recorded_deck(corner, trim_drive(parts, corner.vdd, release),
+                         (run_clocks(parts) + 1) * PERIOD, name,
+                         f"INT1 and INT2 with their loads, {len(parts)} trim codes", options, tmax)
 
 
 def clock_samples(record, node, clocks, instant):
@@ -574,25 +579,9 @@ def dc_drive(plan, vdd):
 
 
 def dc_deck(corner, plan, name, options="", tmax=100e-9):
-    text = circuit_text(corner)
-    tstop = len(plan) * DC_WINDOW
-    body = bench_circuit(text, dc_drive(plan, corner.vdd))
-    body += f"""
-{options}
-.control
-set num_threads=1
-save v(v1) v(vout) v(vref)
-tran 5n {tstop:.4g} 0 {tmax:.4g}
-{DRAW_LIST}
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt v(v1) v(vout) v(vref)
-.endc
-"""
-    deck = corner.folder / f"{name}.sp"
-    write_deck(deck, corner, f"INT1 and INT2 held, clock stopped, {len(plan)} trim codes",
-               {}, body, levels=LEVEL_FILES, harness=False)
-    return deck
+    return recorded_deck(corner, dc_drive(plan, corner.vdd), len(plan) * DC_WINDOW, name,
+                         f"INT1 and INT2 held, clock stopped, {len(plan)} trim codes",
+                         options, tmax)
 
 
 @dataclass

@@ -2,9 +2,12 @@
 # spice.py    ngspice decks and runs for the command benches
 # ------------------------------------------------------------------------------
 
+import fcntl
 import os
 import re
 import subprocess
+import time
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -101,11 +104,58 @@ def write_deck(path, corner, title, params, body, levels=LEVELS, harness=True):
 # nice 19 it got 77 to 92 % of a core in the clean-clone CI run of de4113e.
 IDLE = ("chrt", "--idle", "0")
 
+# The command benches' decks also share a pool of slots, one a run, so that
+# the machine runs about one simulation a core rather than every run at once:
+# with 97 runs at once, a trim deck that takes 92 CPU s alone had used 124 s
+# and not ended. One core is left to the decks that signoff starts itself. A bench that
+# yields (the offset bench's 80 seeds) looks for a free slot every 2 s and the
+# others every 0.2 s, so the long whole-circuit runs of gain and trim_flip
+# take the slots first. CIRCTRIMFILTER_SLOTS sets the number of slots.
+SLOTS = ROOT / "build" / "slots"
+POLL_FIRST = 0.2
+POLL_YIELD = 2.0
+_poll = [POLL_FIRST]
+
+
+def yield_slots():
+    """Let the decks of other benches take free slots before this process's."""
+    _poll[0] = POLL_YIELD
+
+
+def slot_count():
+    text = os.environ.get("CIRCTRIMFILTER_SLOTS", "")
+    if text:
+        if not text.isdigit() or int(text) < 1:
+            raise SimulationError(f"CIRCTRIMFILTER_SLOTS={text!r} is no count of slots")
+        return int(text)
+    return max(1, (os.cpu_count() or 2) - 1)
+
+
+@contextmanager
+def slot(folder=SLOTS, count=None):
+    """Hold one slot of the pool while the block runs; wait until one is free."""
+    count = slot_count() if count is None else count
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(Path(folder) / f"slot_{index}.lock", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                handle.close()
+            return
+        time.sleep(_poll[0])
+
 
 def run_once(deck, folder):
     deck = Path(deck)
     log = deck.with_suffix(".log")
-    with open(log, "w") as out:
+    with slot(), open(log, "w") as out:
         done = subprocess.run([*IDLE, "ngspice", "-b", deck.name], cwd=folder,
                               stdout=out, stderr=subprocess.STDOUT)
     return done.returncode, log.read_text(), log

@@ -377,6 +377,21 @@ start while the other runs share the rest. Their time limits were raised
 to match (offset and calibration 100 minutes, gain and trim_flip 120,
 typ_run 150).
 
+**Every run at once starved the long runs.** The clean-clone CI run of
+commit e446c87, started on 2026-12-27 at 10:01 UTC, started every run at
+once, and the command benches shared seven cores in the idle class. At
+minute 46, 28 of the 80 offset seeds had ended, the four gain decks of the
+whole circuit had used 1.6 to 1.8 of the some 20 CPU minutes each needs,
+and trim_flip was in the first of its two whole-circuit decks, so the end
+lay beyond minute 70; the run was stopped there. A trim deck that takes 92
+CPU s alone had used 124 s among 97 runs and not ended. The command
+benches' decks now share a pool of slots, one a run and one fewer than the
+cores (circtrimfilter/spice.py), so that about one simulation runs on a
+core. The offset bench's seeds look for a free slot every 2 s and the other
+benches every 0.2 s, so the long runs start first; trim_flip runs its two
+whole-circuit decks at once, and gain its whole-circuit deck beside the
+offset model.
+
 **Offset after calibration read as a missing prefix.** In a clean-clone CI
 run on 2026-12-25 at 23:25 UTC, made before this setting, the whole
 circuit's offset after calibration at typical was 0.0515 mV, and signoff

@@ -185,3 +185,43 @@ def test_missing_logic_library_is_a_failure():
     for line in lines:
         assert FAILURE.search("Circuit: deck\n" + line + "\nNo. of Data Rows : 10\n")
     assert not FAILURE.search("Circuit: deck\nNote: Transient op finished successfully\n")
+
+
+# ------------------------------------------------------------------------------
+# Pool of slots for the command benches' runs
+# ------------------------------------------------------------------------------
+
+def test_a_held_slot_is_not_given_twice(tmp_path):
+    import threading
+    from circtrimfilter import spice
+    order = []
+    with spice.slot(tmp_path, count=1) as first:
+        def second():
+            with spice.slot(tmp_path, count=1) as index:
+                order.append(("second", index))
+        worker = threading.Thread(target=second)
+        worker.start()
+        worker.join(timeout=1.0)
+        assert worker.is_alive() and order == []
+        order.append(("first", first))
+    worker.join(timeout=5.0)
+    assert not worker.is_alive()
+    assert order == [("first", 0), ("second", 0)]
+
+
+def test_slots_are_given_up_to_their_count(tmp_path):
+    from circtrimfilter import spice
+    with spice.slot(tmp_path, count=2) as a, spice.slot(tmp_path, count=2) as b:
+        assert {a, b} == {0, 1}
+
+
+def test_slot_count_from_the_environment(monkeypatch):
+    from circtrimfilter import spice
+    monkeypatch.setenv("CIRCTRIMFILTER_SLOTS", "3")
+    assert spice.slot_count() == 3
+    for text in ("0", "x", "-1"):
+        monkeypatch.setenv("CIRCTRIMFILTER_SLOTS", text)
+        with pytest.raises(spice.SimulationError):
+            spice.slot_count()
+    monkeypatch.delenv("CIRCTRIMFILTER_SLOTS")
+    assert spice.slot_count() >= 1
