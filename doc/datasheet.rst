@@ -119,11 +119,11 @@ table. Mismatch runs use 20 fixed seeds at each corner.
 4 Results
 ---------
 
-The figures below come from the clean-clone CI run of commit de4113e
-(``.ci/run`` with an empty HOME, started on 2026-12-26 at 19:33 UTC on 8
-cores, 104.1 minutes), in which the sign-off command gave SIGNOFF PASS for
-the filter (24 of 24 rows, 3 of 3 planted faults caught) and for the drawn
-core. The curves of this datasheet (frequency response, offsets and the
+The figures below come from the clean-clone CI run of commit 70a58fa
+(``.ci/run`` with an empty HOME, started on 2026-12-27 at 10:48 UTC on 8
+cores, 74.2 minutes), in which the sign-off command gave SIGNOFF PASS for
+the filter (the specification's 24 rows and the project's two settle-step
+rows, 3 of 3 planted faults caught) and for the drawn core. The curves of this datasheet (frequency response, offsets and the
 core's settling) are drawn from the files of that run by
 ``benches/plot_datasheet.py`` (``make datasheet-plots``). The Source column
 says where each figure comes from:
@@ -164,10 +164,10 @@ says where each figure comes from:
      - model
    * - Output noise, 100 Hz to 20 kHz (uVrms), estimate
      - 150
-     - 138.7
-     - 144.8
-     - 112.6
-     - 142.3
+     - 139.4
+     - 145.5
+     - 112.9
+     - 143.0
      - model
    * - THD, 0.6 Vpp at 5 kHz (dB), stretch
      - -60
@@ -178,17 +178,17 @@ says where each figure comes from:
      - model
    * - Output offset after calibration, worst of 20 seeds (mV)
      - 2 (stretch 1)
-     - 0.569
-     - 0.688
-     - 0.635
-     - 0.849
+     - 0.627
+     - 0.743
+     - 0.720
+     - 0.482
      - model
    * - Output offset untrimmed, worst of 20 seeds (mV)
      - printed
-     - 7.58
-     - 8.78
-     - 6.52
-     - 7.63
+     - 7.56
+     - 8.75
+     - 6.61
+     - 7.62
      - model
    * - Calibration clocks after reset release
      - 448
@@ -213,58 +213,58 @@ says where each figure comes from:
      - whole circuit
    * - INT1 settling, 0.3 V to 0.1 % (ns)
      - 350
-     - 206.9
-     - 251.4
-     - 211.5
-     - 182.1
+     - 192.5
+     - 264.4
+     - 232.6
+     - 168.0
      - schematic
    * - INT1 overshoot (%)
      - 5
-     - 0.33
      - 0.15
-     - 0.30
-     - 0.25
+     - 0.21
+     - 0.62
+     - 0.31
      - schematic
    * - INT2 settling, 0.3 V to 0.1 % (ns)
      - 350
-     - 262.3
-     - 269.9
-     - 233.8
-     - 225.6
+     - 262.0
+     - 332.1
+     - 291.1
+     - 233.7
      - extracted
    * - INT2 overshoot (%)
      - 5
      - 0.21
      - 0.09
      - 0.08
-     - 0.61
+     - 0.64
      - extracted
    * - INT1 pole spread, p2/(p1 beta A0)
      - 2 to 4
-     - 2.76
-     - 3.09
-     - 3.65
-     - 2.47
+     - 2.50
+     - 2.77
+     - 3.66
+     - 2.24
      - schematic
    * - INT1 closed-loop Q
      - 0.5 to 0.707
-     - 0.605
-     - 0.567
-     - 0.521
-     - 0.646
+     - 0.641
+     - 0.560
+     - 0.517
+     - 0.686
      - schematic
    * - INT2 pole spread, p2/(p1 beta A0)
      - 2 to 4
      - 2.53
-     - 2.79
-     - 3.29
+     - 2.77
+     - 3.27
      - 2.29
      - extracted
    * - INT2 closed-loop Q
      - 0.5 to 0.707
      - 0.617
      - 0.583
-     - 0.532
+     - 0.534
      - 0.655
      - extracted
 
@@ -284,7 +284,7 @@ It gave the figures in the following table (whole circuit with logic).
      - 442.75, code 28
    * - Output offset after calibration (mV)
      - 2
-     - 0.0541 (0.048 at the first p1 after done)
+     - 0.0474 (0.0423 at the first p1 after done)
    * - Gain at 10 kHz (dB)
      - -0.56 to 0.0367
      - -0.299
@@ -327,17 +327,18 @@ synchronised change of test_code, then every 64 clocks. A falling test_en
 restarts calibration as a reset release would.
 
 The output offset before and after calibration over the 20 seeds at each
-corner is shown below. The offset model is built per seed from clocked
-transistor runs of each op amp in its integrator, the comparator with the
-logic's timing, and the trim weights, and cal_logic then runs on its
-decisions.
+corner is shown below. The offset model is built per seed from a clocked
+transistor run of both integrators with their loads, which steps the trim
+through 16 codes, and from the comparator's offset, measured behind the 50
+Ohm reference with vout held by INT2 as in p1 and the logic's auto-zero and
+strobe timing; cal_logic then runs on its decisions.
 
 .. image:: offsets.png
 
-The trim's output step (LSB) at code 32 is 1.161, 1.411, 1.403 and 0.934
+The trim's output step (LSB) at code 32 is 1.160, 1.410, 1.402 and 0.935
 mV at typ, slow, slow_cold and fast (model, printed by the gain bench of
-the same run). The worst DNL of the trim ladder over the 20 seeds is 0.17,
-0.21, 0.35 and 0.35 LSB at typ, slow, slow_cold and fast (schematic ladder
+the same run). The worst DNL of the trim ladder over the 20 seeds is 0.19,
+0.23, 0.35 and 0.33 LSB at typ, slow, slow_cold and fast (schematic ladder
 in the trim runs of the offset bench of the same run), against the 0.25 LSB
 of the plan's budget.
 
@@ -379,7 +380,10 @@ common-centroid between dummies. In the sign-off of its own configuration
 in the same CI run it had zero DRC errors and matched its schematic in LVS.
 Its area is 136.1 um by 166.2 um (22626 um2). The extracted core settles
 0.3 V steps in INT2 as shown below at slow_cold (settle_out bench of the
-drawn core's configuration in the same run).
+drawn core's configuration in the same run), both as a charge packet sized
+from a copy of C_B and as the same charge dumped from a charged cap_cmim
+through transmission gates of the product's size; the row takes the
+slower.
 
 .. image:: opamp_trim_layout.png
 
@@ -394,14 +398,18 @@ The following were not run, or not met.
   periodic noise analysis.
 - THD and noise are model figures. The whole circuit was run with a 10 kHz
   tone only, at 0.1 V amplitude in the gain bench and in typ_run.
-- The comparator's offset bench drives the comparator through 1 kOhm and
-  the SAR capacitor, not from INT2's output, and the offset bench's trim run
-  holds INT1's feedback input at vref; the whole circuit checks the
-  offset model only at code 32 (within 0.064 LSB at every corner).
+- The offset bench's trim run holds INT1's feedback input at vref and reads
+  each code in the first clock after its load, 0.05 to 0.13 LSB from a run
+  that reads the second; its decks run at ngspice's default trtol, where
+  INT1's settled value was up to 0.12 LSB from a converged run at fast. The
+  whole circuit checks the offset model only at code 32 (within 0.041 LSB
+  at every corner).
 - Only opamp_trim is drawn. Every other block is simulated as a schematic
   with estimated wire loads.
 - The trim ladder's DNL budget (0.25 LSB), each bias line's 10 % budget
   over the users' full drain range, the plan's simulation speed (40 us of
-  circuit time per CPU minute) and CI's time aim (45 minutes, against the
-  104.1 of the run above) are not met; they are listed in
+  circuit time per CPU minute), the specification's CI time aim of 30
+  minutes (and the project's 60, against the 74.2 of the run above), the
+  review's margins for Q (0.53 to 0.68) and noise (10 % inside), and the
+  offset bench's CPU aim of 60 s a seed are not met; they are listed in
   ``signoff/pending``.

@@ -391,6 +391,15 @@ core. The offset bench's seeds look for a free slot every 2 s and the other
 benches every 0.2 s, so the long runs start first; trim_flip runs its two
 whole-circuit decks at once, and gain its whole-circuit deck beside the
 offset model.
+The clean-clone CI run of 70a58fa, with the slots, took 74.2 minutes
+(started 2026-12-27 at 10:48 UTC). The gain and trim_flip runs ended by
+minute 52, but typ_run, outside the slots at normal priority, took 56.8
+minutes against 41.7 alone, and the offset seeds took 160 to 231 CPU s
+against 116 to 181 s with six runs on the machine, so with every core busy
+a run takes some 1.3 to 1.4 times as long, and CI stays bound by the
+machine's CPU. The slots did not shorten the run against the projection of
+the run before; they let the long runs end first, and no run exceeded its
+time limit.
 
 **Offset after calibration read as a missing prefix.** In a clean-clone CI
 run on 2026-12-25 at 23:25 UTC, made before this setting, the whole

@@ -279,7 +279,9 @@ covers it.
      - A DC trim curve placed on a 20-clock clocked run was built and
        compared with the 39-clock model. It missed the 0.1 LSB allowed
        (0.19 LSB worst, one best code different), so the 39-clock bench
-       stays; under trap it takes 115 to 181 CPU s a seed.
+       stays; under trap it takes 116 to 181 CPU s a seed with six runs
+       on the machine, and 160 to 231 s in the clean-clone CI run of
+       70a58fa.
      - ``make offset_check`` (``runs/offset_check.csv``, 5 seeds at each
        corner); the offset bench prints cpu_s, cpu_model_s and
        cpu_comparator_s per seed. The aim of 60 s is not met

@@ -79,9 +79,9 @@ substrate tie (`layout/rules.py`).
 
 ## 2 Results
 
-The figures below come from the clean-clone CI run of commit de4113e
-(`.ci/run` with an empty HOME, started on 2026-12-26 at 19:33 UTC on the
-machine's 8 cores, 104.1 minutes), with the sign-off command's four corners
+The figures below come from the clean-clone CI run of commit 70a58fa
+(`.ci/run` with an empty HOME, started on 2026-12-27 at 10:48 UTC on the
+machine's 8 cores, 74.2 minutes), with the sign-off command's four corners
 (typ: tt 1.2 V 27 C; slow: ss 1.08 V 85 C; slow_cold: ss 1.08 V -20 C;
 fast: ff 1.32 V -20 C). The output op amp is the extracted drawn core, its
 parallel fingers merged, in every simulation of the filter; every other block is a schematic with
@@ -96,99 +96,108 @@ with its curves.
 
 | Row | Limit | typ | slow | slow_cold | fast | Source |
 |---|---|---|---|---|---|---|
-| spread_in, p2/(p1 beta A0) | 2 to 4 | 2.76 | 3.09 | 3.65 | 2.47 | schematic |
-| q_in | 0.5 to 0.707 | 0.605 | 0.567 | 0.521 | 0.646 | schematic |
-| spread_out | 2 to 4 | 2.53 | 2.79 | 3.29 | 2.29 | extracted core |
-| q_out | 0.5 to 0.707 | 0.617 | 0.583 | 0.532 | 0.655 | extracted core |
-| settle_in (ns) | 350 | 206.9 | 251.4 | 211.5 | 182.1 | schematic |
-| overshoot_in (%) | 5 | 0.33 | 0.15 | 0.30 | 0.25 | schematic |
-| settle_out (ns) | 350 | 262.3 | 269.9 | 233.8 | 225.6 | extracted core |
-| overshoot_out (%) | 5 | 0.21 | 0.09 | 0.08 | 0.61 | extracted core |
+| spread_in, p2/(p1 beta A0), worse phase | 2 to 4 | 2.50 | 2.77 | 3.66 | 2.24 | schematic |
+| q_in, worse phase | 0.5 to 0.707 | 0.641 | 0.560 | 0.517 | 0.686 | schematic |
+| spread_out, worse phase | 2 to 4 | 2.53 | 2.77 | 3.27 | 2.29 | extracted core |
+| q_out, worse phase | 0.5 to 0.707 | 0.617 | 0.583 | 0.534 | 0.655 | extracted core |
+| settle_in (ns), worse case | 350 | 192.5 | 264.4 | 232.6 | 168.0 | schematic |
+| overshoot_in (%) | 5 | 0.15 | 0.21 | 0.62 | 0.31 | schematic |
+| settle_out (ns), worse case | 350 | 262.0 | 332.1 | 291.1 | 233.7 | extracted core |
+| overshoot_out (%) | 5 | 0.21 | 0.09 | 0.08 | 0.64 | extracted core |
+| settle_in_step (V), project's row | at least 0.3 | 0.3018 | 0.3018 | 0.3020 | 0.3018 | schematic |
+| settle_out_step (V), project's row | at least 0.3 | 0.3026 | 0.3024 | 0.3026 | 0.3025 | extracted core |
 | gain_10k (dB), code 32 | -0.56 to 0.0367 | -0.299 | -0.313 | -0.305 | -0.289 | whole circuit |
 | model_gain_agreement (dB) | 0.2 | 0.003 | 0.007 | 0.006 | 0.002 | model against whole circuit |
-| noise (uVrms), 100 Hz to 20 kHz, estimate | 150 | 138.7 | 144.8 | 112.6 | 142.3 | model |
+| noise (uVrms), 100 Hz to 20 kHz, estimate | 150 | 139.4 | 145.5 | 112.9 | 143.0 | model |
 | thd (dB), 0.6 Vpp at 5 kHz, stretch | -60 | -91.4 | -75.1 | -79.5 | -91.6 | model |
 | trim_bracket | 1 | 1 | 1 | 1 | 1 | whole circuit |
 | calibration_clocks | 448 | 442.75 | 442.75 | 442.75 | 442.75 | logic with model |
 | calibration_code_error (LSB) | 1 | 0 | 0 | 0 | 0 | logic with model |
-| offset_calibrated (mV), worst of 20 seeds | 2 (stretch 1) | 0.569 | 0.688 | 0.635 | 0.849 | model |
-| offset_untrimmed (mV), worst of 20 seeds | printed | 7.58 | 8.78 | 6.52 | 7.63 | model |
+| offset_calibrated (mV), worst of 20 seeds | 2 (stretch 1) | 0.627 | 0.743 | 0.720 | 0.482 | model |
+| offset_untrimmed (mV), worst of 20 seeds | printed | 7.56 | 8.75 | 6.61 | 7.62 | model |
 | typ_run_calibration (clocks) | 448 | 442.75 | | | | whole circuit with logic |
-| typ_run_offset (mV) | 2 | 0.0541 | | | | whole circuit with logic |
+| typ_run_offset (mV) | 2 | 0.0474 | | | | whole circuit with logic |
 | typ_run_gain (dB) | -0.56 to 0.0367 | -0.299 | | | | whole circuit with logic |
-| power (uW) | 200 | 104.2 | | | | whole circuit |
+| power (uW), larger of a calibration slot and after done | 200 | 104.2 | | | | whole circuit |
 | logic_bench (failures) | 0 | 0 | | | | cocotb bench, logic with model |
 | logic_reset_unknowns | 0 | 0 | | | | Icarus reset test |
 | flow_setup_slack (ns) | 0 | 798.99 | | | | flow, slow and fast Liberty, 5 % derate |
 | flow_hold_slack (ns) | 0 | 0.114 | | | | flow, slow and fast Liberty, 5 % derate |
 | flow_violations | 0 | 0 | | | | flow |
 
-That run passed with SIGNOFF PASS for the filter (24 of 24 rows, and the
-three planted faults caught) and SIGNOFF PASS for the drawn core. What
-stays open is listed in `signoff/pending`, which CI prints: four budgets and
-aims of the plan (each bias line's 10 % budget, the simulation speed, CI's
-time and the trim ladder's DNL), none of them a row of the specification.
-The noise figure is an estimate: ngspice has no periodic noise analysis, so
-the noise bench adds .noise of each op amp in its integrator to sampled kT/C
-of every switched capacitor, folded by the clock and shaped by the model,
-and it errs high (see the datasheet, section 4). typ_run ended on code 28,
-the model's code at typical, printed vout 0.048 mV from vref at the first p1
-after done beside the settled 0.0541 mV, and printed both bias lines (the op
-amps' sink gates) at 285.63 mV after power-up and after 500 us of clocking.
+That run passed with SIGNOFF PASS for the filter (26 of 26 rows: the
+specification's 24 and the project's two settle_step rows, and the three
+planted faults caught) and SIGNOFF PASS for the drawn core. What stays open
+is listed in `signoff/pending`, which CI prints: budgets and aims of the
+plan and of the review of the signed-off circuit (each bias line's 10 %
+budget, the simulation speed, CI's time, the trim ladder's DNL, the Q and
+noise margins, the offset bench's CPU time and accuracy), none of them a row
+of the specification. The noise figure is an estimate: ngspice has no
+periodic noise analysis, so the noise bench adds .noise of each op amp in
+its integrator to sampled kT/C of every switched capacitor, folded by the
+clock and shaped by the model, and it errs high (see the datasheet, section
+4). typ_run ended on code 28, the model's code at typical, printed vout
+0.0423 mV from vref at the first p1 after done beside the settled 0.0474
+mV, and printed both bias lines (the op amps' sink gates) at 285.63 mV after
+power-up and after 500 us of clocking.
 
 The gain bench also prints the whole circuit's DC output at code 32 beside
-the offset model. Their difference was 0.018 LSB at typ, -0.050 at slow,
--0.064 at slow_cold and 0.022 at fast, inside the 0.25 LSB that the bracket
-margin needs; the model's LSB there was 1.161, 1.411, 1.403 and 0.934 mV.
-The worst ladder DNL over the 20 seeds was 0.17, 0.21, 0.35 and 0.35 LSB at
-typ, slow, slow_cold and fast (see `signoff/pending`). The flow put 251
-cells besides fill (40 flip-flops) in a core of 100.8 um by 102.06 um, at
-39 % utilisation.
+the offset model. Their difference was 0.034 LSB at typ, -0.007 at slow,
+-0.041 at slow_cold and -0.026 at fast, inside the 0.25 LSB that the
+bracket margin needs; the model's LSB there was 1.160, 1.410, 1.402 and
+0.935 mV. The worst ladder DNL over the 20 seeds was 0.19, 0.23, 0.35 and
+0.33 LSB at typ, slow, slow_cold and fast (see `signoff/pending`). The flow
+put 251 cells besides fill (40 flip-flops) in a core of 100.8 um by 102.06
+um, at 39 % utilisation.
 
-That CI run took 104.1 minutes of wall time and 690.7 minutes of user CPU
-time. For its first 45 minutes the clean-clone CI run of 619976f, which
-started the runs in row order with nine jobs, ran beside it and was then
-stopped. `make check` starts every run of the filter's configuration at
-once, and the command benches run ngspice at the lowest priority, so
-typ_run had a core of its own from the start (77 to 92 % of one, as read
-with ps during the run). The
-sign-off of the filter's configuration took 5996 s for its rows and 178 s
-for its three planted faults; the drawn core's configuration took 31 s for
-its rows, 9 s for DRC and 2 s for LVS. The deck benches print no CPU time,
-so the table below gives each bench's wall time from its files' times. The
-offset bench's own CPU figure (`cpu_s`) summed to 20923 s over its 80
-seeds, 218 to 552 s a seed, with about 100 runs sharing the machine.
+That CI run took 74.2 minutes (4451 s; `make check` 4445 s), against the
+specification's aim of 30 minutes and the 60 minutes the project aims at.
+The sign-off of the filter's configuration took 4252 s for its rows and 161
+s for its three planted faults; the drawn core's configuration ran beside
+it and gave SIGNOFF PASS within its first minutes. Every run started at
+once; the command benches' decks took turns in seven slots, the offset
+seeds after the others, and typ_run and power, decks that signoff starts
+itself, ran outside the slots. The table gives the minute of CI at which
+each bench's runs ended, read from their files' times.
 
-| Bench | Runs | Wall time a run (s) | Sum (min) | Ended at minute of CI |
-|---|---|---|---|---|
-| offset | 80 | 3482 to 4358 | 4967.9 | 73.3 |
-| trim_flip | 4 | 5213 to 5333 | 351.1 | 89.6 |
-| calibration | 4 | 3290 to 3452 | 226.5 | 58.2 |
-| gain | 4 | 5789 to 5992 | 391.9 | 100.5 |
-| typ_run | 1 | 5140 | 85.7 | 86.4 |
-| noise | 4 | 236 to 267 | 16.3 | 5.1 |
-| thd | 4 | 651 to 693 | 44.7 | 12.2 |
-| power | 1 | 183 | 3.0 | 3.7 |
-| logic | 1 | 25 | 0.4 | 1.0 |
-| flow | 1 | 212 | 3.5 | 4.2 |
-| settle_out, settle_in, stab_in, stab_out | 16 | 1 to 49 | 5.8 | 1.5 |
+| Bench | Runs | First ended at minute | Last ended at minute |
+|---|---|---|---|
+| stab_in, stab_out, settle_in, settle_out | 16 | 1.1 | 2.3 |
+| logic | 1 | 1.2 | 1.2 |
+| flow | 1 | 3.5 | 3.5 |
+| calibration | 4 | 5.1 | 8.3 |
+| trim_flip | 4 | 25.3 | 51.8 |
+| gain | 4 | 31.0 | 50.5 |
+| noise | 4 | 30.1 | 41.6 |
+| thd | 4 | 30.9 | 47.1 |
+| power | 1 | 35.4 | 35.4 |
+| typ_run | 1 | 56.9 | 56.9 |
+| offset | 80 | 29.3 | 71.5 |
 
-Every run started within the first minute. The niced command benches
-shared seven cores and set the end of the sign-off; the run of 619976f,
-which started typ_run only at minute 49.1, was at minute 122 with typ_run
-still running when it was stopped.
+typ_run, the whole job from power-up at typical, took 56.8 minutes of wall
+time at normal priority, against 41.7 minutes alone on the machine, and the
+offset bench printed 160 to 231 CPU s a seed, 14974 s over its 80 seeds,
+against 116 to 181 s with six runs on the machine: with every core busy,
+typ_run took 1.36 times its time alone and an offset seed 1.3 to 1.4 times
+its CPU time. CI is bound by the
+machine's CPU, and typ_run alone, with setup and faults, comes near 60
+minutes (see `ci_time` in `signoff/pending`).
 
 The extracted core runs in its own configuration, `signoff/opamp_trim.toml`,
 which holds it to zero DRC errors, an LVS match and the settle_out and
 overshoot_out rows at the four corners. Its area is 22626 um2.
 
-The records outside CI were run on commit fafe262 on 2026-12-26, all but the
-last started while the clean-clone CI run of that commit (started at 05:24
-UTC) went on. `make rail_start`, started at
-06:06 UTC, ran the whole calibration at typical from V1 at vdd and vout at
+The next two records were run on commit fafe262 on 2026-12-26. `make
+rail_start`, started at 06:06 UTC while the clean-clone CI run of that
+commit (started at 05:24 UTC) went on, ran the whole calibration at typical from V1 at vdd and vout at
 ground, with the extracted core: done came at clock 442.75 on code 28, the
 model's code at typical, with vout 0.053 mV from vref when settled and 0.048
-mV at the first p1 after done (`runs/rail_start.csv`, 31 minutes). On 2026-12-27, on the working tree after commit 243a980
+mV at the first p1 after done (`runs/rail_start.csv`, 31 minutes). The
+command of `make blocks` (`python3 -m benches.record`), at 06:37 UTC, ran
+the design benches of the leaf blocks at their corners: all 22 benches gave
+their figures (`runs/block_benches.csv`).
+
+On 2026-12-27, on the working tree after commit 243a980
 (trap at reltol 1e-4, opamp's 2.3 pF Miller capacitor), `make crossings`
 at 06:54 UTC ran the shortest bench of each block at four crossing corners
 (ss at -20 C with typical passives, ff at 85 C and 1.08 V, ss with bcs
@@ -198,10 +207,11 @@ at most 207.8 ns and settle_out at most 287.6 ns (`runs/crossings.csv`).
 `make superposition` at 10:00 UTC found the 64 codes within 0.074 LSB of
 the leg weights at typ and 0.12 LSB at fast (`runs/superposition.csv`).
 `make -j2 crossings superposition`, whose records were written at 07:36 and
-08:03 UTC, gave the same two records. The
-command of `make blocks` (`python3 -m benches.record`), at 06:37 UTC, ran
-the design benches of the leaf blocks at their corners: all 22 benches gave
-their figures (`runs/block_benches.csv`).
+08:03 UTC, gave the same two records. `make offset_check` (07:16 UTC,
+`runs/offset_check.csv`) compared the offset model from a DC trim curve with
+the offset bench's clocked model on 5 seeds at each corner: they differed by
+up to 0.19 LSB and gave another best code at fast, seed 3, so the clocked
+model stays.
 
 `make ladder_dc`, at 07:16 UTC on the tree of the commit that adds it (the
 circuit of fafe262), read the DC leg currents of the trim ladder (schematic)
@@ -217,13 +227,17 @@ times as long (16u/8u) -1.1 to -5.9 % and +11.8 to +14.4 %, and cascoded
 0.135 to 0.145 V of drain (`runs/bias_users.txt`; see `signoff/pending` and
 the design notes, Open).
 
-The command of `make speed` (`python3 -m benches.speed`), at 06:58 UTC with
-one other simulation running, ran the whole circuit at 14.50 us of circuit
-time per CPU minute at typical: 165.5 CPU s for the 40 us test-mode run,
-607.7 accepted and rejected timepoints and 2694 Newton iterations per
-clock, 89.4 % of the points within 40 ns of a clock edge. That is short of
-the 40 us that the plan aims at, so the whole-circuit benches set the length
-of CI (see `signoff/pending`).
+The command of `make speed` (`python3 -m benches.speed`), at 06:12 UTC on
+2026-12-27 on the working tree after commit efda39c, with three other
+simulations running, ran the whole circuit at 13.16 us of circuit time per
+CPU minute at typical under trap at reltol 1e-4: 182.4 CPU s for the 40 us
+test-mode run, 477.2 accepted and 170.8 rejected timepoints and 2191 Newton
+iterations per clock, 87.6 % of the points within 40 ns of a clock edge.
+`make reference` (05:26 to 06:08 UTC the same day, `runs/reference.csv`)
+judged that setting against a converged reference at typ, slow_cold and
+fast: its worst vout error at the end of p1 was 0.20, 0.02 and 0.30 of the
+bar. 13.16 us is short of the 40 us that the plan aims at, so the
+whole-circuit benches set the length of CI (see `signoff/pending`).
 
 ## 3 Tools
 
@@ -247,7 +261,7 @@ The set-up commands are these.
 | Command | What it does |
 |---|---|
 | `make typ` | the whole filter with its logic at typical: power-up, full calibration, then a 10 kHz tone; prints the calibration clocks, final code, output offset and gain |
-| `make check` | the test command: builds the logic and the drawn core, runs the rule script and pytest, then `signoff run` on each configuration in `signoff/` |
+| `make check` | the test command: builds the logic and the drawn core, runs the rule script and pytest, then `signoff run` on each configuration in `signoff/`, side by side; the command benches' decks take turns in one slot fewer than the machine's cores (`CIRCTRIMFILTER_SLOTS` sets another count) |
 | `make layout` | draws opamp_trim in Magic into `build/layout/opamp_trim.gds`; `make layout-rules` measures LU.b and the wide-line spacing rules on it |
 | `make core-netlist` | extracts the drawn core with `signoff extract` and writes it with parallel fingers merged into `build/layout/opamp_trim.spice`, the netlist that every simulation of the filter uses |
 | `make speed` | a 40 us test-mode run of the whole circuit at typical; prints circuit time per CPU minute and timepoints per clock |
