@@ -458,8 +458,11 @@ late phase's mid-supply crossing put part of the kick before the start.
 comparisons use ``lt`` and ``gt``. ``meas avg`` with ``to=`` past the end of
 the run stops silently at the end, and a failed ``meas`` keeps the vector's
 old value, so the power deck starts every window from a value its checks
-refuse. ``alter vname dc = value`` is accepted and does nothing, while
-``alter vname = value`` works.
+refuse. A first power deck read as if ``alter vname dc = value`` had left
+its source unchanged; a check on 2026-12-27 (a DC source under op and
+under tran, in ngspice 45) found that form, ``alter vname = value`` and
+``alter vname dc = $&vector`` all set the source, so the cause lay
+elsewhere and was not found. The decks use the last two forms.
 
 **Power measured before the comparator ran.** The power bench averaged 10
 to 20 us, before the first auto-zero, and took the latch's start-up
@@ -605,6 +608,12 @@ with the same best code, and took 141 against 92.2 CPU s (2026-12-27, decks
 run alone). The offset bench stays at trtol 7 for CI's time, and its error
 stands in ``offset_accuracy``.
 
+The figures in the next four notes (operating points, device lists, the
+comparator deck, the stops at vref) come from development runs of the offset decks on
+2026-12-27, on the working trees after commits efda39c and 243a980, whose
+logs were not kept; the comparisons that name a record are noted where they
+stand.
+
 **Operating points stepped in a transient.** Stepping the 64 codes with one
 ``op`` each took 407 s at typ (seed 1), each op going through gmin stepping,
 source stepping and a transient operating point, because the comparator's
@@ -665,7 +674,9 @@ after every clock edge and every 10 ns from 150 to 450 ns after every strobe
 edge; all six decks then ran through, and so did the 20 seed-corners of the
 comparison and the 80 of the offset bench. The 39-clock deck of fast, seed
 1 took 92 CPU s with the breakpoints and 95 s without, and its model moved
-by 0.02 LSB. No file in circuit/ was changed; a slow ramp into a logic gate
+by up to 0.051 LSB with the same best code (decks run alone on
+2026-12-27), another sign that the trim decks at trtol 7 are not converged
+(``offset_accuracy``). No file in circuit/ was changed; a slow ramp into a logic gate
 is the circuit's, and a sharper trip (a Schmitt input, or a shorter ramp)
 is open.
 

@@ -154,7 +154,7 @@ That CI run took 74.2 minutes (4451 s; `make check` 4445 s), against the
 specification's aim of 30 minutes and the 60 minutes the project aims at.
 The sign-off of the filter's configuration took 4252 s for its rows and 161
 s for its three planted faults; the drawn core's configuration ran beside
-it and gave SIGNOFF PASS within its first minutes. Every run started at
+it and gave SIGNOFF PASS by minute 2.8. Every run started at
 once; the command benches' decks took turns in seven slots, the offset
 seeds after the others, and typ_run and power, decks that signoff starts
 itself, ran outside the slots. The table gives the minute of CI at which
