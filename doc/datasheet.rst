@@ -211,28 +211,32 @@ says where each figure comes from:
      - 1
      - 1
      - whole circuit
-   * - INT1 settling, 0.3 V to 0.1 % (ns)
+   * - INT1 settling, 0.3 V steps between vref - 0.15 V
+       and vref + 0.15 V, to 0.1 % (ns)
      - 350
      - 192.5
      - 264.4
      - 232.6
      - 168.0
      - schematic
-   * - INT1 overshoot (%)
+   * - INT1 overshoot, 0.3 V steps between vref - 0.15 V
+       and vref + 0.15 V (%)
      - 5
      - 0.15
      - 0.21
      - 0.62
      - 0.31
      - schematic
-   * - INT2 settling, 0.3 V to 0.1 % (ns)
+   * - INT2 settling, 0.3 V steps between vref - 0.15 V
+       and vref + 0.15 V, to 0.1 % (ns)
      - 350
      - 262.0
      - 332.1
      - 291.1
      - 233.7
      - extracted
-   * - INT2 overshoot (%)
+   * - INT2 overshoot, 0.3 V steps between vref - 0.15 V
+       and vref + 0.15 V (%)
      - 5
      - 0.21
      - 0.09
@@ -267,6 +271,8 @@ says where each figure comes from:
      - 0.534
      - 0.655
      - extracted
+
+A step that ends farther from vref overshoots more.
 
 The whole job at typical (typ_run) starts from a supply ramp, calibrates
 and then passes a 10 kHz tone, with the logic in ngspice through d_cosim.
@@ -317,7 +323,10 @@ bits from the MSB down with the half-LSB cell lowering vout, so that the
 search rounds, and a final slot of 40 clocks holds the final code with the
 half cell off. done rises 442.75 clocks after reset release with vout
 settled (logic with model at the four corners, and the whole circuit at
-typical in typ_run, both in the same CI run). The comparator (auto-zeroed
+typical in typ_run, both in the same CI run). The trim is set at reset
+release and is not tracked afterwards, so the offset figures of section 4
+hold at the supply and temperature at which calibration ran. After a change
+of either, release reset again to calibrate. The comparator (auto-zeroed
 preamplifier and StrongARM latch) auto-zeroes over the last 16 clocks of
 each slot and fires inside the slot's last p1.
 
@@ -379,11 +388,11 @@ the mirror load are placed ABBA, and the two top bits of the ladder are
 common-centroid between dummies. In the sign-off of its own configuration
 in the same CI run it had zero DRC errors and matched its schematic in LVS.
 Its area is 136.1 um by 166.2 um (22626 um2). The extracted core settles
-0.3 V steps in INT2 as shown below at slow_cold (settle_out bench of the
-drawn core's configuration in the same run), both as a charge packet sized
-from a copy of C_B and as the same charge dumped from a charged cap_cmim
-through transmission gates of the product's size; the row takes the
-slower.
+0.3 V steps between vref - 0.15 V and vref + 0.15 V in INT2 as shown below
+at slow_cold (settle_out bench of the drawn core's configuration in the
+same run), both as a charge packet sized from a copy of C_B and as the same
+charge dumped from a charged cap_cmim through transmission gates of the
+product's size; the row takes the slower.
 
 .. image:: opamp_trim_layout.png
 
