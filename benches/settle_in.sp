@@ -56,7 +56,8 @@ xk5in out  vref 0 vdd vdd 0 tgate
 * A copy of C_A and K4 driven by a ramped source takes exactly the corner's
 * C_A + K4 times the ramp, and its current is copied into the summing node.
 * Each packet is a 10 ns ramp: half a step down at 100 ns, then a full step
-* up at 600 ns and down at 1300 ns, so both edges run between vref -/+ step/2.
+* up at 600 ns and down at 1300 ns. Both edges run step/2 either side of the
+* DC level that rdc leaves, which lies off vref (datasheet, section 4).
 .param half = {step*(1 + excess)/2}
 vpk   pk   0    dc 0 ac 1 pwl(0 0 100n 0 110n {half} 600n {half} 610n {-half}
 +                             1300n {-half} 1310n {half})
@@ -151,7 +152,7 @@ cw_p1eb p1eb 0 30f
 cw_p2e  p2e  0 30f
 cw_p2eb p2eb 0 30f
 
-* preset to vref - step/2 at 100 ns, as in the packet case
+* preset half a step down at 100 ns, as in the packet case
 vpp   pp   0    pwl(0 0 100n 0 110n {half})
 xppa  pp   pps  cap_cmim w=38.96u l=38.96u
 xppb  pp   pps  cap_cmim w=17.16u l=17.16u

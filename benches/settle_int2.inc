@@ -53,7 +53,8 @@ xcmp  out  0    cap_cmim w=5.74u l=5.74u
 * A copy of C_B driven by a ramped source takes exactly the corner's C_B
 * times the ramp, and its current is copied into the summing node. Each
 * packet is a 10 ns ramp: half a step down at 100 ns, then a full step up at
-* 600 ns and down at 1300 ns, so both edges run between vref -/+ step/2.
+* 600 ns and down at 1300 ns. Both edges run step/2 either side of the DC
+* level that rdc leaves, which lies off vref (datasheet, section 4).
 .param half = {step*(1 + excess)/2}
 vpk   pk   0    dc 0 ac 1 pwl(0 0 100n 0 110n {half} 600n {half} 610n {-half}
 +                             1300n {-half} 1310n {half})
@@ -144,7 +145,7 @@ cw_p1eb p1eb 0 30f
 cw_p2e  p2e  0 30f
 cw_p2eb p2eb 0 30f
 
-* preset to vref - step/2 at 100 ns, as in the packet case
+* preset half a step down at 100 ns, as in the packet case
 vpp   pp   0    pwl(0 0 100n 0 110n {half})
 xpp   pp   pps  cap_cmim w=38.96u l=38.96u
 vpps  pps  0    0

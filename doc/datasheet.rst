@@ -211,32 +211,32 @@ says where each figure comes from:
      - 1
      - 1
      - whole circuit
-   * - INT1 settling, 0.3 V steps between vref - 0.15 V
-       and vref + 0.15 V, to 0.1 % (ns)
+   * - INT1 settling, 0.3 V steps with the low end 0.13
+       to 0.26 V below vref, to 0.1 % (ns)
      - 350
      - 192.5
      - 264.4
      - 232.6
      - 168.0
      - schematic
-   * - INT1 overshoot, 0.3 V steps between vref - 0.15 V
-       and vref + 0.15 V (%)
+   * - INT1 overshoot, 0.3 V steps with the low end 0.13
+       to 0.26 V below vref (%)
      - 5
      - 0.15
      - 0.21
      - 0.62
      - 0.31
      - schematic
-   * - INT2 settling, 0.3 V steps between vref - 0.15 V
-       and vref + 0.15 V, to 0.1 % (ns)
+   * - INT2 settling, 0.3 V steps with the low end 0.14
+       to 0.20 V below vref, to 0.1 % (ns)
      - 350
      - 262.0
      - 332.1
      - 291.1
      - 233.7
      - extracted
-   * - INT2 overshoot, 0.3 V steps between vref - 0.15 V
-       and vref + 0.15 V (%)
+   * - INT2 overshoot, 0.3 V steps with the low end 0.14
+       to 0.20 V below vref (%)
      - 5
      - 0.21
      - 0.09
@@ -272,7 +272,35 @@ says where each figure comes from:
      - 0.655
      - extracted
 
-A step that ends farther from vref overshoots more.
+Each settle bench starts its integrator's output at the DC level that the
+op amp holds through a 1 GOhm path from output to summing node, which lies
+off vref, then moves it 0.15 V down and steps it 0.3 V up and 0.3 V down.
+The settling and overshoot rows take the worse of the two steps and of the
+packet and transmission-gate cases. The low end of the steps is given in
+the following table (V below vref, packet and transmission-gate case, read
+at 590 ns from each deck's record in the clean-clone CI run of commit
+c1ea656, whose settling and overshoot figures equal those above). A step
+that ends farther from vref overshoots more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Integrator
+     - typ
+     - slow
+     - slow_cold
+     - fast
+   * - INT1
+     - 0.126, 0.128
+     - 0.227, 0.257
+     - 0.144, 0.145
+     - 0.147, 0.154
+   * - INT2
+     - 0.137, 0.139
+     - 0.173, 0.203
+     - 0.147, 0.147
+     - 0.138, 0.146
 
 The whole job at typical (typ_run) starts from a supply ramp, calibrates
 and then passes a 10 kHz tone, with the logic in ngspice through d_cosim.
@@ -388,11 +416,11 @@ the mirror load are placed ABBA, and the two top bits of the ladder are
 common-centroid between dummies. In the sign-off of its own configuration
 in the same CI run it had zero DRC errors and matched its schematic in LVS.
 Its area is 136.1 um by 166.2 um (22626 um2). The extracted core settles
-0.3 V steps between vref - 0.15 V and vref + 0.15 V in INT2 as shown below
-at slow_cold (settle_out bench of the drawn core's configuration in the
-same run), both as a charge packet sized from a copy of C_B and as the same
-charge dumped from a charged cap_cmim through transmission gates of the
-product's size; the row takes the slower.
+0.3 V steps in INT2 as shown below at slow_cold (settle_out bench of the
+drawn core's configuration in the same run), both as a charge packet sized
+from a copy of C_B and as the same charge dumped from a charged cap_cmim
+through transmission gates of the product's size; the row takes the
+slower.
 
 .. image:: opamp_trim_layout.png
 
@@ -415,6 +443,10 @@ The following were not run, or not met.
   at every corner).
 - Only opamp_trim is drawn. Every other block is simulated as a schematic
   with estimated wire loads.
+- No bench steps an integrator's output toward the ends of its range. The
+  settle benches step it about a DC level off vref (section 4).
+- No bench moves the supply or temperature after calibration. Each corner
+  is calibrated and read at its own conditions (section 5).
 - The trim ladder's DNL budget (0.25 LSB), each bias line's 10 % budget
   over the users' full drain range, the plan's simulation speed (40 us of
   circuit time per CPU minute), the specification's CI time aim of 30

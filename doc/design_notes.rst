@@ -454,6 +454,17 @@ factor below the product's 0.30 pF units, so the case errs slow. Each step is
 timed from a tenth of the early phase's rise, because timing it from the
 late phase's mid-supply crossing put part of the kick before the start.
 
+**Settle steps not centred on vref.** The settle decks' comments, and a
+first datasheet wording, placed the steps between vref - 0.15 V and vref +
+0.15 V. The output starts at the DC level that the op amp holds through
+rdc, which lies off vref, and the preset moves it only half a step down
+from there. Read at 590 ns from the records of the clean-clone CI run of
+c1ea656, the low end of the steps was 0.126 to 0.257 V below vref for INT1
+and 0.137 to 0.203 V for INT2, both widest at slow. The comments and the
+datasheet now say where the steps run, with the low ends per corner. The
+decks were not changed, so their steps stay off centre, and no deck steps
+the output toward the ends of its range.
+
 **ngspice control blocks.** In a ``let``, ``<`` is an output redirect, so
 comparisons use ``lt`` and ``gt``. ``meas avg`` with ``to=`` past the end of
 the run stops silently at the end, and a failed ``meas`` keeps the vector's

@@ -100,10 +100,10 @@ with its curves.
 | q_in, worse phase | 0.5 to 0.707 | 0.641 | 0.560 | 0.517 | 0.686 | schematic |
 | spread_out, worse phase | 2 to 4 | 2.53 | 2.77 | 3.27 | 2.29 | extracted core |
 | q_out, worse phase | 0.5 to 0.707 | 0.617 | 0.583 | 0.534 | 0.655 | extracted core |
-| settle_in (ns), 0.3 V steps between vref - 0.15 V and vref + 0.15 V, to 0.1 %, worse case | 350 | 192.5 | 264.4 | 232.6 | 168.0 | schematic |
-| overshoot_in (%), 0.3 V steps between vref - 0.15 V and vref + 0.15 V | 5 | 0.15 | 0.21 | 0.62 | 0.31 | schematic |
-| settle_out (ns), 0.3 V steps between vref - 0.15 V and vref + 0.15 V, to 0.1 %, worse case | 350 | 262.0 | 332.1 | 291.1 | 233.7 | extracted core |
-| overshoot_out (%), 0.3 V steps between vref - 0.15 V and vref + 0.15 V | 5 | 0.21 | 0.09 | 0.08 | 0.64 | extracted core |
+| settle_in (ns), 0.3 V steps with the low end 0.13 to 0.26 V below vref, to 0.1 %, worse case | 350 | 192.5 | 264.4 | 232.6 | 168.0 | schematic |
+| overshoot_in (%), 0.3 V steps with the low end 0.13 to 0.26 V below vref | 5 | 0.15 | 0.21 | 0.62 | 0.31 | schematic |
+| settle_out (ns), 0.3 V steps with the low end 0.14 to 0.20 V below vref, to 0.1 %, worse case | 350 | 262.0 | 332.1 | 291.1 | 233.7 | extracted core |
+| overshoot_out (%), 0.3 V steps with the low end 0.14 to 0.20 V below vref | 5 | 0.21 | 0.09 | 0.08 | 0.64 | extracted core |
 | settle_in_step (V), project's row | at least 0.3 | 0.3018 | 0.3018 | 0.3020 | 0.3018 | schematic |
 | settle_out_step (V), project's row | at least 0.3 | 0.3026 | 0.3024 | 0.3026 | 0.3025 | extracted core |
 | gain_10k (dB), code 32 | -0.56 to 0.0367 | -0.299 | -0.313 | -0.305 | -0.289 | whole circuit |
@@ -124,6 +124,12 @@ with its curves.
 | flow_setup_slack (ns) | 0 | 798.99 | | | | flow, slow and fast Liberty, 5 % derate |
 | flow_hold_slack (ns) | 0 | 0.114 | | | | flow, slow and fast Liberty, 5 % derate |
 | flow_violations | 0 | 0 | | | | flow |
+
+The settle benches step each output 0.3 V up and down about the DC level that
+their 1 GOhm summing-node path leaves, so the steps are not centred on vref.
+Their low ends were read from the decks' records of the clean-clone CI run of
+commit c1ea656, whose settling and overshoot figures equal those above, and the
+datasheet gives them per corner (section 4).
 
 That run passed with SIGNOFF PASS for the filter (26 of 26 rows: the
 specification's 24 and the project's two settle_step rows, and the three
