@@ -450,7 +450,7 @@ The following were not run, or not met.
 - The trim ladder's DNL budget (0.25 LSB), each bias line's 10 % budget
   over the users' full drain range, the plan's simulation speed (40 us of
   circuit time per CPU minute), the specification's CI time aim of 30
-  minutes (and the project's 60, against the 74.2 of the run above), the
-  review's margins for Q (0.53 to 0.68) and noise (10 % inside), and the
-  offset bench's CPU aim of 60 s a seed are not met; they are listed in
-  ``signoff/pending``.
+  minutes (and the project's budget of 45 minutes and 200 CPU minutes on 8
+  cores, against the 74.2 minutes of the run above), the review's margins
+  for Q (0.53 to 0.68) and noise (10 % inside), and the offset bench's CPU
+  aim of 60 s a seed are not met; they are listed in ``signoff/pending``.

@@ -157,7 +157,10 @@ put 251 cells besides fill (40 flip-flops) in a core of 100.8 um by 102.06
 um, at 39 % utilisation.
 
 That CI run took 74.2 minutes (4451 s; `make check` 4445 s), against the
-specification's aim of 30 minutes and the 60 minutes the project aims at.
+specification's aim of 30 minutes and the project's budget of 45 minutes and
+200 CPU minutes on 8 cores. The clean-clone CI run of commit c1ea656, alone
+on the machine's 8 cores, took 58.7 minutes (3523 s; `make check` 3506 s),
+before CI printed its CPU minutes.
 The sign-off of the filter's configuration took 4252 s for its rows and 161
 s for its three planted faults; the drawn core's configuration ran beside
 it and gave SIGNOFF PASS by minute 2.8. Every run started at
